@@ -29,3 +29,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- block fragments
+-include mk/*.mk
