@@ -12,11 +12,13 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists clean
+.PHONY: all netlists junctions cycle test signoff clean
 
-all: netlists
+all: netlists seq junctions
 
 netlists: $(NETLISTS)
+
+junctions: $(BUILD)/bench/junctions.inc
 
 # ---------------------------------------------------------------- leaf cells
 # xschem fails now and then without a user folder, so make one first
@@ -26,6 +28,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(dir $@)) $(notdir $<)
 	@test -s $@
+
+# ---------------------------------------------------------------- bench support
+$(BUILD)/bench/junctions.inc: spice/cliresa.spice $(NETLISTS) scripts/junctions.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/junctions.py --output $@ spice/cliresa.spice $(NETLISTS)
+
+# ---------------------------------------------------------------- runs
+cycle: all
+	signoff sim signoff/cliresa.toml cycle --corner tt --samples 0 \
+	  --at pin_uw=2.8 --at nreso=4 --at events=3
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings on the Cliresa plan and their cover
+.. ---------------------------------------------------------------------------
+
+Cliresa design review
+=====================
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design work by readers who had only the
+requirement and the plan. Each finding below was shown with a worked case.
+The table gives the case, its severity, the fix now in the design and the
+bench or run that covers it. A cover marked *to come* belongs to a part that
+is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A free-running 50 MHz clock gated inside the macro costs about 1.3 uW
+       in the gate cell alone and adds some 23,000 idle clock periods to each
+       bench run.
+     - fails quiescent and efficiency
+     - CHG is the clock request and the clock source is gated outside. Inside,
+       CLK only meets a plain AND gate, and the clock source's energy is
+       charged against efficiency.
+     - ``cycle`` (eff_pct, quiescent_nw, clock_energy_pj printed)
+   * - 2
+     - The first clock edge after lifted could read a StrongARM decision
+       taken during the lift, when VSW is far below VBAT. SW2 would open
+       after about 10 ns with most of the charge still in the coil.
+     - fails efficiency and junction
+     - Termination uses only an evaluation clocked after lifted was
+       registered.
+     - ``cycle`` (good_events, vfwd_mv); sequencer smoke test case for a
+       stale result; the sequencer's own bench is *to come*
+   * - 3
+     - At N_RESO 15 and ss_cold VSW slews at about 140 mV/ns, so closing SW2
+       through the shifters and the logic is far too slow. A 10 ns reconnect
+       gap lets the forward residue lift VSW by up to 270 mV at 3 sigma.
+     - fails junction
+     - SW2 closes from the lift latch in the VBAT domain within 1.5 ns. SW2
+       is about 600 ohm. SW1 closes within 3 ns of SW2 opening, from the same
+       VBAT-domain state.
+     - ``cycle`` junction rows at N_RESO 1 and 15, every corner;
+       ``lift_delay`` (trip_to_sw2_ns, stop_to_sw1_ns)
+   * - 4
+     - A lift abort and the end of delivery that count CLK fail when the
+       clock is slow or stopped. VSW rings below ground after a failed lift,
+       or SW2 stays closed and drains the battery.
+     - fails junction, drains the battery
+     - A lift time-out of about 120 ns and a delivery watchdog of about
+       3 us, both in the VBAT domain and free of CLK.
+     - ``cycle`` junction row at N_RESO 1; ``lift_delay`` (timeout_ns,
+       watchdog_us); the runs with CLK at 10 MHz and with CLK stopped are
+       *to come*
+   * - 5
+     - VBAT rises while VDDL is absent, or VDDL collapses during delivery.
+       The shifters hold a stale state and PD cannot act.
+     - drains the battery
+     - Every up-shifter output rises when VDDL is absent. PD_BAT high then
+       opens SW2, closes SW1 and stops the bias.
+     - ``standby`` (drain_novddl_na and the switch states printed beside
+       drain_na); ``level_shift`` (up_novddl_na)
+   * - 6
+     - An 8 mV offset at 3 sigma needs StrongARM inputs whose channel charge
+       costs about 12 pJ an event.
+     - fails efficiency
+     - Termination is centred about 35 uA early, which relaxes the offset to
+       18 mV at 3 sigma over 600 ohm. The StrongARM is budgeted at 0.3 pJ a
+       comparison.
+     - ``cycle`` (eff_pct); ``vdet_offset`` (threshold_mv, energy_pj)
+   * - 7
+     - A common-gate ZCD at 15 nA takes 1.2 to 2 us to swing its output, so
+       V_err reaches 90 to 150 mV.
+     - fails verr
+     - A 5 nA base current counts crossings. A boost of about 60 nA, set by
+       ZBIAS, runs from the falling crossing before the decisive one.
+     - ``cycle`` verr row with samples at every corner; ``zcd_delay``
+   * - 8
+     - The quiescent budget exceeded its own line, and SW1's real gate
+       charge was missing. A 20 nA core also needed too much resistor.
+     - fails efficiency
+     - The bias core runs at 10 nA on about 9 Mohm of res_high_po, and SW1
+       is budgeted at its real charge.
+     - ``cycle`` (eff_pct, quiescent_nw); ``bias_start``; ``bias_loop``
+   * - 9
+     - At 1.5 uW, N_RESO 10 and ff_hot the weak-inversion currents rise by
+       about 1.6 and VBAT is 3.6 V, so the old budget lost energy each event.
+     - fails net_energy
+     - The budget is carried at ff_hot as well.
+     - ``cycle`` net_energy row at every corner
+   * - 10
+     - Only 11 pC (tt) and 9 pC (ff_hot) arrive after the lift, and the
+       turn-on may add 0.2 pC, so 5% allows only about 16 uA of reverse
+       current.
+     - loses margin on charge return
+     - The allowance is taken per corner and termination is centred early.
+     - ``cycle`` charge_return row with samples at every corner
+   * - 11
+     - At three minutes a cycle run, the locked rows need about 26 minutes
+       on 8 cores before layout and flow.
+     - misses the CI time aim
+     - A cycle run at 2.8 uW, N_RESO 4 and three events is budgeted at 30 s.
+     - run times recorded in the README
+   * - 12
+     - P_IN set on the bare tank puts only 2.44 uW into the tank once SW1 is
+       in the loop, so every 2.8 uW row ran at 87% of its power.
+     - loses margin
+     - Each deck sets the source amplitude from an AC run with the receiver
+       in OFF, at its own corner.
+     - ``cycle`` (amplitude_mv printed); the steady-state check of P_IN
+       against pin_uw is *to come*
+
+2. Cases from the second reading
+--------------------------------
+
+Three further cases were found by reading the plan. Each was checked
+against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - VDDL returns with PD low while the field rings the tank. PD is the
+       only reset, so the sequencer may start with SW1's flip-flop set and
+       open SW1 at a random phase, which forward-biases SW1's body diode.
+     - fails junction
+     - The sequencer is also reset by pd_ack, PD_BAT shifted back to VDDL.
+       PD_BAT stays high until the up-shifter sees VDDL, so the flip-flops
+       are held in reset while VDDL ramps.
+     - a bench that ramps VDDL with PD low and the field present is *to
+       come*
+   * - A2
+     - The junction figure listed only junctions on VC and VSW, while an
+       ordinary NMOS on a ZCD node that follows VC below ground would inject
+       into the substrate unseen.
+     - fails junction unseen
+     - vfwd_mv covers every junction of every analog leaf cell, internal
+       nets included, listed from the netlists. The device rule extends to
+       every node that can follow VC or VSW below ground.
+     - ``cycle`` (vfwd_mv); ``tests/test_junctions.py``
+   * - A3
+     - A 25 MHz bench clock is locked to the 50 kHz field, so every event and
+       every mismatch sample sees the same clock phase, and the worst phase
+       for charge return is never tried.
+     - hides charge-return failures
+     - The bench clock runs free at 25.004 MHz, so its phase walks by about
+       a third of a period from one N_RESO 4 event to the next.
+     - ``cycle`` (qret_pct, worst event)

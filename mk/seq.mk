@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# seq.mk : sequencer synthesis, gate netlist and smoke tests
+# ----------------------------------------------------------------------------
+
+SEQ_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_PORTS   := VDDL VSS clk pd pd_ack nreso_0 nreso_1 nreso_2 nreso_3 zc lifted \
+               done below ready chg open stop boost clk_det
+SEQ_TEST    := tests/seq_smoke_tb.sv
+
+.PHONY: seq seq-smoke seq-smoke-gates
+
+seq: $(BUILD)/seq/cliresa_seq.spice
+
+# ---------------------------------------------------------------- synthesis
+# abc writes its scratch files under TMPDIR
+$(BUILD)/seq/cliresa_seq.v: rtl/cliresa_seq.sv scripts/synth_seq.tcl
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp SEQ_NETLIST=$@ yosys -q -l $(BUILD)/seq/yosys.log -c scripts/synth_seq.tcl
+
+$(BUILD)/seq/cliresa_seq.spice: $(BUILD)/seq/cliresa_seq.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $@ \
+	  --library $(SEQ_LIBRARY)/spice/sky130_fd_sc_hd.spice --ports "$(SEQ_PORTS)"
+
+# ---------------------------------------------------------------- smoke tests
+seq-smoke: rtl/cliresa_seq.sv $(SEQ_TEST)
+	@mkdir -p $(BUILD)/seq
+	iverilog -g2012 -o $(BUILD)/seq/smoke_rtl.vvp $(SEQ_TEST) rtl/cliresa_seq.sv
+	vvp -n $(BUILD)/seq/smoke_rtl.vvp | tee $(BUILD)/seq/smoke_rtl.log
+	@grep -q '^PASS' $(BUILD)/seq/smoke_rtl.log
+
+seq-smoke-gates: $(BUILD)/seq/cliresa_seq.v $(SEQ_TEST)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o $(BUILD)/seq/smoke_gates.vvp \
+	  $(SEQ_TEST) $< $(SEQ_LIBRARY)/verilog/primitives.v $(SEQ_LIBRARY)/verilog/sky130_fd_sc_hd.v
+	vvp -n $(BUILD)/seq/smoke_gates.vvp | tee $(BUILD)/seq/smoke_gates.log
+	@grep -q '^PASS' $(BUILD)/seq/smoke_gates.log

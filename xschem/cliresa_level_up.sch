@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cliresa_level_up.sch : VDDL to VBAT shifter, safe high without VDDL} -400 -600 0 0 0.4 0.4 {}
+T {input inverter on VDDL} -260 -200 0 0 0.3 0.3 {}
+T {latch} 0 -200 0 0 0.3 0.3 {}
+T {VDDL sense} 400 -200 0 0 0.3 0.3 {}
+T {output} 800 -200 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -500 0 0 {name=p1 lab=VBAT}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=VDDL}
+C {iopin.sym} -400 -420 0 0 {name=p3 lab=VSS}
+C {ipin.sym} -400 -380 0 0 {name=p4 lab=IN}
+C {opin.sym} -400 -340 0 0 {name=p5 lab=OUT_BAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 100 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -20 0 0 {name=M2 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {2/0.5 beats the latch PMOS at VDDL 1.62 V, VBAT 3.6 V} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M5 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.42/1: weak latch pull-up} 40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=M7 W=0.42 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {long and narrow: its leakage must lose to M8} 440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=M8 W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {off device, 8 um of leakage lifts absent without VDDL} 440 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {forces OUT_BAT high without VDDL} 640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=M10 W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -100 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -180 70 0 0 {name=l1 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} -220 100 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -180 130 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 -50 0 0 {name=l5 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} -220 -20 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -180 10 0 0 {name=l7 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} -180 -20 0 0 {name=l8 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 20 70 0 0 {name=l9 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 130 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 70 0 0 {name=l13 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 220 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -130 0 0 {name=l17 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 20 -100 0 0 {name=l20 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 220 -130 0 0 {name=l21 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 220 -70 0 0 {name=l23 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 220 -100 0 0 {name=l24 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 420 70 0 0 {name=l25 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 380 100 0 0 {name=l26 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 420 130 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -130 0 0 {name=l29 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 380 -100 0 0 {name=l30 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 420 -70 0 0 {name=l31 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 420 -100 0 0 {name=l32 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=OUT_BAT}
+C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -130 0 0 {name=l41 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 820 -70 0 0 {name=l43 sig_type=std_logic lab=OUT_BAT}
+C {lab_pin.sym} 820 -100 0 0 {name=l44 sig_type=std_logic lab=VBAT}
