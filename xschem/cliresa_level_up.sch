@@ -7,6 +7,7 @@ E {}
 T {cliresa_level_up.sch : VDDL to VBAT shifter, safe high without VDDL} -400 -600 0 0 0.4 0.4 {}
 T {input inverter on VDDL} -260 -200 0 0 0.3 0.3 {}
 T {latch} 0 -200 0 0 0.3 0.3 {}
+T {dummy switches, drain tied to source} 0 220 0 0 0.3 0.3 {}
 T {VDDL sense} 400 -200 0 0 0.3 0.3 {}
 T {output} 800 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=VBAT}
@@ -22,6 +23,10 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M5 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.42/1: weak latch pull-up} 40 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {charge from in_b cancels the kick of M3 on latch_a} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=M13 W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {charge from IN cancels the kick of M4 on latch_b} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=M7 W=0.42 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {long and narrow: its leakage must lose to M8} 440 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=M8 W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -54,23 +59,31 @@ C {lab_pin.sym} 220 -130 0 0 {name=l21 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=latch_a}
 C {lab_pin.sym} 220 -70 0 0 {name=l23 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 220 -100 0 0 {name=l24 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 420 70 0 0 {name=l25 sig_type=std_logic lab=absent}
-C {lab_pin.sym} 380 100 0 0 {name=l26 sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 420 130 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -130 0 0 {name=l29 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 380 -100 0 0 {name=l30 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 420 -70 0 0 {name=l31 sig_type=std_logic lab=absent}
-C {lab_pin.sym} 420 -100 0 0 {name=l32 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=latch_a}
-C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=absent}
-C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=OUT_BAT}
-C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=latch_a}
-C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -130 0 0 {name=l41 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=latch_a}
-C {lab_pin.sym} 820 -70 0 0 {name=l43 sig_type=std_logic lab=OUT_BAT}
-C {lab_pin.sym} 820 -100 0 0 {name=l44 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 270 0 0 {name=l29 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 180 300 0 0 {name=l30 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 220 330 0 0 {name=l31 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 220 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 70 0 0 {name=l33 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 380 100 0 0 {name=l34 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 420 130 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -130 0 0 {name=l37 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 380 -100 0 0 {name=l38 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 420 -70 0 0 {name=l39 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 420 -100 0 0 {name=l40 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 620 70 0 0 {name=l41 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 580 100 0 0 {name=l42 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 620 130 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 100 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 70 0 0 {name=l45 sig_type=std_logic lab=OUT_BAT}
+C {lab_pin.sym} 780 100 0 0 {name=l46 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 820 130 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 100 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -130 0 0 {name=l49 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 780 -100 0 0 {name=l50 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 820 -70 0 0 {name=l51 sig_type=std_logic lab=OUT_BAT}
+C {lab_pin.sym} 820 -100 0 0 {name=l52 sig_type=std_logic lab=VBAT}
