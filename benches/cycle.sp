@@ -1,7 +1,7 @@
 * cycle.sp : Cliresa charge events at a set received power
 
 * ---------------------------------------------------------------- parameters
-.param pin_uw = 2.8  nreso = 4  events = 3  zbias = 2
+.param zbias  = 2
 .param fsrc   = 50k
 .param fclk   = 25.004Meg
 .param lcoil  = 7.2m
@@ -12,6 +12,7 @@
 .csparam pin_uw_c = {pin_uw}
 .csparam fsrc_c   = {fsrc}
 .csparam tstop_c  = {tstop}
+.csparam events_c = {events}
 
 .include $ROOT/spice/cliresa.spice
 .include $ROOT/build/seq/cliresa_seq.spice
@@ -70,16 +71,17 @@ cready ready 0 5f
 cchg   chg 0 5f
 
 * ---------------------------------------------------------------- integrators
-* energies in pJ and charges in pC, each a current into 1 F
-bein  0 ein  i={1e12*v(port)*i(vcoil)}
-bebat 0 ebat i={-1e12*v(vbat)*i(vbatm)}
-bevdd 0 evdd i={-1e12*vlogic*i(vvddl)}
-beclk 0 eclk i={-1e12*vlogic*i(vvclk)}
-bqpin 0 qpin i={-1e12*i(vbatm)}
+* energies in pJ and charges in pC, each a current into 1 F; the currents are
+* held at zero in the operating point so the integrator nodes start at 0 V
+bein  0 ein  i={(time>0)*1e12*v(port)*i(vcoil)}
+bebat 0 ebat i={-(time>0)*1e12*v(vbat)*i(vbatm)}
+bevdd 0 evdd i={-(time>0)*1e12*vlogic*i(vvddl)}
+beclk 0 eclk i={-(time>0)*1e12*vlogic*i(vvclk)}
+bqpin 0 qpin i={-(time>0)*1e12*i(vbatm)}
 * SW2 current is the coil current less the switch node's 1.3 pF charging
 bisw2 isw2 0 v={(v(xdut.sw2_on_bat) > 0.5*vdd) ? i(vcoil)-1.3p*ddt(v(vsw)) : 0}
-bqfwd 0 qfwd i={1e12*max(v(isw2),0)}
-bqrev 0 qrev i={1e12*max(-v(isw2),0)}
+bqfwd 0 qfwd i={(time>0)*1e12*max(v(isw2),0)}
+bqrev 0 qrev i={(time>0)*1e12*max(-v(isw2),0)}
 cein  ein  0 1
 cebat ebat 0 1
 cevdd evdd 0 1
@@ -87,7 +89,13 @@ ceclk eclk 0 1
 cqpin qpin 0 1
 cqfwd qfwd 0 1
 cqrev qrev 0 1
-.ic v(ein)=0 v(ebat)=0 v(evdd)=0 v(eclk)=0 v(qpin)=0 v(qfwd)=0 v(qrev)=0
+rein  ein  0 1T
+rebat ebat 0 1T
+revdd evdd 0 1T
+reclk eclk 0 1T
+rqpin qpin 0 1T
+rqfwd qfwd 0 1T
+rqrev qrev 0 1T
 
 .save v(port) i(vcoil) v(vc) v(vsw) v(chg) v(ready) v(xdut.zc) v(xdut.sw2_on_bat)
 .save v(ein) v(ebat) v(evdd) v(eclk) v(qpin) v(qfwd) v(qrev)

@@ -139,7 +139,7 @@ def analyse(data, nreso, events, vlogic, vdd):
     edges = event_edges(data, vlogic)
     measured = edges[1:events + 1]
     figures = {"events_seen": len(edges)}
-    figures["vfwd_mv"] = 1000.0 * float(data["vfwd"][-1])
+    figures["vfwd_mv"] = 1000.0 * float(np.max(data["vfwd"]))
     if len(measured) < 1:
         figures["good_events"] = 0
         return figures
