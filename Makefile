@@ -12,13 +12,24 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists junctions cycle test signoff clean
+.PHONY: all setup netlists junctions cycle test clean
 
 all: netlists seq junctions
 
 netlists: $(NETLISTS)
 
 junctions: $(BUILD)/bench/junctions.inc
+
+# ---------------------------------------------------------------- set-up
+# the EDA tools and the PDK come with the machine image; a missing one fails
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -q >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make rsync patch >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@for tool in ngspice xschem yosys iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "setup: sky130A is not under PDK_ROOT" >&2; exit 1; }
 
 # ---------------------------------------------------------------- leaf cells
 # xschem fails now and then without a user folder, so make one first
@@ -39,7 +50,7 @@ cycle: all
 	signoff sim signoff/cliresa.toml cycle --corner tt --samples 0 \
 	  --at pin_uw=2.8 --at nreso=4 --at events=3
 
-test: all
+test: all seq-smoke
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -110,7 +110,7 @@ print amplitude_mv
 alter @vsrc[sin] = [ 0 $&amplitude $&fsrc_c ]
 
 * ---------------------------------------------------------------- events
-tran 50n $&tstop_c 0 50n
+tran 50n $&tstop_c 0 200n
 write cycle.raw v(vc) v(vsw) v(chg) v(ready) v(xdut.zc) v(xdut.sw2_on_bat) v(ein) v(ebat) v(evdd) v(eclk) v(qpin) v(qfwd) v(qrev) v(vfwd)
 .endc
 .end

@@ -1,4 +1,4 @@
-* zcd_delay.sp : ZCD delay, boost codes, trip point and current
+* zcd_delay.sp : ZCD delay, boost codes, trip point, edges and junctions
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply
@@ -17,6 +17,10 @@ rtank    tank   vc   100
 ctank    vc     0    1n
 
 * ---------------------------------------------------------------- control pins
+* power-down asserted at 5 us (VC high, ZC high) and released at 25 us, so
+* the bias has restarted long before the first measured crossing at 120 us
+vpd      pdsrc    0  pwl(0 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+
 * boost from the falling crossing before each rising crossing at 160, 200, 240
 * and 280 us, codes 0 to 3, 1 ns edges through 1 kohm
 vboost   boostsrc 0  pwl(0 0 150u 0 150.001u {vdd} 165u {vdd} 165.001u 0
@@ -26,7 +30,7 @@ vboost   boostsrc 0  pwl(0 0 150u 0 150.001u {vdd} 165u {vdd} 165.001u 0
 vzb0     zb0src   0  pwl(0 0 185u 0 185.001u {vdd} 225u {vdd} 225.001u 0
 +                        265u 0 265.001u {vdd} 300u {vdd} 300.001u 0)
 vzb1     zb1src   0  pwl(0 0 225u 0 225.001u {vdd} 300u {vdd} 300.001u 0)
-vpd      pd       0  0
+rpd      pdsrc    pd    1k
 rboost   boostsrc boost 1k
 rzb0     zb0src   zb0   1k
 rzb1     zb1src   zb1   1k
@@ -36,15 +40,31 @@ xbias vbat 0 pd ibias ilift cliresa_bias
 xlload   ilift  ilift vbat vbat sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzcd vzcd 0 vc ibias boost zb0 zb1 pd zc cliresa_zcd
 
-* level_down input and wire, estimate
-cload    zc     0    5f
+* level_down input, wire and margin, estimate
+cload    zc     0    10f
+
+* ---------------------------------------------------------------- junction monitor
+* largest forward voltage of any junction of the detector: n+ nodes on the
+* substrate (fn), p+ nodes and drawn diodes against VBAT (fp), and the drain
+* of MNIN against its p-well on VC
+bfn0      fn0     0 v = {max(max(max(max(max(-v(xzcd.as), -v(xzcd.boostn)), -v(xzcd.cs)), -v(xzcd.e)), -v(xzcd.f)), -v(xzcd.g))}
+bfn1      fn1     0 v = {max(max(max(max(max(-v(xzcd.gs), -v(xzcd.ks)), -v(xzcd.pdb)), -v(xzcd.pdn)), -v(xzcd.pds)), -v(xzcd.psn))}
+bfn2      fn2     0 v = {max(max(max(max(max(-v(xzcd.vg), -v(xzcd.x)), -v(xzcd.y)), -v(xzcd.ys)), -v(xzcd.z0n)), -v(xzcd.z0s))}
+bfn3      fn3     0 v = {max(max(-v(xzcd.z1n), -v(xzcd.z1s)), -v(zc))}
+bfp0      fp0     0 v = {max(max(max(max(max(v(ibias)-v(vzcd), v(vc)-v(vzcd)), v(xzcd.boostn)-v(vzcd)), v(xzcd.bp)-v(vzcd)), v(xzcd.bs)-v(vzcd)), v(xzcd.d)-v(vzcd))}
+bfp1      fp1     0 v = {max(max(max(max(max(v(xzcd.e)-v(vzcd), v(xzcd.f)-v(vzcd)), v(xzcd.g)-v(vzcd)), v(xzcd.hy)-v(vzcd)), v(xzcd.hy1)-v(vzcd)), v(xzcd.hy2)-v(vzcd))}
+bfp2      fp2     0 v = {max(max(max(max(max(v(xzcd.hy3)-v(vzcd), v(xzcd.hy4)-v(vzcd)), v(xzcd.hy5)-v(vzcd)), v(xzcd.hy6)-v(vzcd)), v(xzcd.hy7)-v(vzcd)), v(xzcd.loadb)-v(vzcd))}
+bfp3      fp3     0 v = {max(max(max(max(max(v(xzcd.loadz0)-v(vzcd), v(xzcd.loadz1)-v(vzcd)), v(xzcd.pdb)-v(vzcd)), v(xzcd.pdp)-v(vzcd)), v(xzcd.pds)-v(vzcd)), v(xzcd.psp)-v(vzcd))}
+bfp4      fp4     0 v = {max(max(max(max(max(v(xzcd.repb)-v(vzcd), v(xzcd.repz0)-v(vzcd)), v(xzcd.repz1)-v(vzcd)), v(xzcd.vg)-v(vzcd)), v(xzcd.x)-v(vzcd)), v(xzcd.y)-v(vzcd))}
+bfp5      fp5     0 v = {max(max(max(max(v(xzcd.z0n)-v(vzcd), v(xzcd.z0p)-v(vzcd)), v(xzcd.z1n)-v(vzcd)), v(xzcd.z1p)-v(vzcd)), v(zc)-v(vzcd))}
+bvfwd     vfwd    0 v = {max(max(max(max(max(max(max(max(max(max(v(fn0), v(fn1)), v(fn2)), v(fn3)), v(fp0)), v(fp1)), v(fp2)), v(fp3)), v(fp4)), v(fp5)), (v(vc)-v(xzcd.d)))}
 
 .options method=gear
 .csparam vdd_c = {vdd}
 
 .control
 set num_threads=1
-save v(vc) v(zc) i(vzcdsup)
+save v(vc) v(zc) i(vzcdsup) v(vfwd)
 tran 0.1u 600u
 
 let zcn  = v(zc)/vdd_c
@@ -76,6 +96,30 @@ meas tran iq         avg izcd from=100u to=140u
 meas tran ibase_neg  avg izcd from=112u to=120u
 meas tran iboost_neg avg izcd from=232u to=240u
 
+* ---------------------------------------------------------------- output edges
+* falling edge after the falling crossing at 110 us, rising edge after the
+* rising crossing at 120 us, both without boost
+meas tran fall90     when zcn=0.9 fall=1 td=105u
+meas tran fall10     when zcn=0.1 fall=1 td=105u
+meas tran rise10     when zcn=0.1 rise=1 td=118u
+meas tran rise90     when zcn=0.9 rise=1 td=118u
+meas tran fall50     when zcn=0.5 fall=1 td=105u
+meas tran rise50     when zcn=0.5 rise=1 td=118u
+
+* charge over 1 us around each edge, less the idle current of the same
+* state taken where nothing switches
+let fall_from = fall50 - 0.5u
+let fall_to   = fall50 + 0.5u
+let rise_from = rise50 - 0.5u
+let rise_to   = rise50 + 0.5u
+meas tran q_fall     integ izcd from=$&fall_from to=$&fall_to
+meas tran q_rise     integ izcd from=$&rise_from to=$&rise_to
+meas tran i_low      avg izcd from=117u to=119u
+meas tran i_high     avg izcd from=124u to=126u
+
+* ---------------------------------------------------------------- junctions
+meas tran vfwd_max   max v(vfwd)
+
 let delay_base_ns  = (zc_base - vc_base)/1n
 let delay_code0_ns = (zc_code0 - vc_code0)/1n
 let delay_code1_ns = (zc_code1 - vc_code1)/1n
@@ -89,6 +133,10 @@ let trip_fall_mv   = trip_fall/1m
 let hysteresis_mv  = trip_rise_mv - trip_fall_mv
 let iq_na          = iq/1n
 let iboost_na      = (iboost_neg - ibase_neg)/1n
+let fall_edge_ns   = (fall10 - fall90)/1n
+let rise_edge_ns   = (rise90 - rise10)/1n
+let edge_energy_pj = vdd_c*(q_fall + q_rise - 1u*(i_low + i_high))/1p
+let vfwd_mv        = vfwd_max/1m
 
 echo "delay_base_ns = $&delay_base_ns"
 echo "delay_ns = $&delay_ns"
@@ -103,5 +151,9 @@ echo "trip_fall_mv = $&trip_fall_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "iq_na = $&iq_na"
 echo "iboost_na = $&iboost_na"
+echo "fall_edge_ns = $&fall_edge_ns"
+echo "rise_edge_ns = $&rise_edge_ns"
+echo "edge_energy_pj = $&edge_energy_pj"
+echo "vfwd_mv = $&vfwd_mv"
 .endc
 .end
