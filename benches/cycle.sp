@@ -60,8 +60,7 @@ rz1  z1_src zbias1 1k
 * free-running source, not locked to the field, so its phase walks across the
 * events; it is held low while CHG is low, which also keeps the simulator from
 * stepping on idle clock edges
-bclk clk_raw 0 v={vlogic*0.5*(1+tanh(sin(6.283185307*fclk*time)/0.07))
-+ *0.5*(1+tanh((v(chg)-0.5*vlogic)/0.05))}
+bclk clk_raw 0 v={v(chg) > 0.5*vlogic ? vlogic*0.5*(1+tanh(sin(6.283185307*fclk*time)/0.07)) : 0}
 xclkbuf clk_raw 0 0 vclk vclk clk sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- receiver

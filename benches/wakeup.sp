@@ -54,8 +54,7 @@ rz0  z0_src zbias0 1k
 rz1  z1_src zbias1 1k
 
 * ---------------------------------------------------------------- detector clock
-bclk clk_raw 0 v={vlogic*0.5*(1+tanh(sin(6.283185307*fclk*time)/0.07))
-+ *0.5*(1+tanh((v(chg)-0.5*vlogic)/0.05))}
+bclk clk_raw 0 v={v(chg) > 0.5*vlogic ? vlogic*0.5*(1+tanh(sin(6.283185307*fclk*time)/0.07)) : 0}
 xclkbuf clk_raw 0 0 vclk vclk clk sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- receiver
