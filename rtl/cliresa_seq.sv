@@ -64,11 +64,24 @@ module cliresa_seq (
       open <= 1'b1;
 
   // ---------------------------------------------------------------- boost
-  always_ff @(negedge zc or posedge boost_clear)
+  // The boost starts at the rising zc before the decisive one, while zc is
+  // high, because switching the boost legs in while zc is low can pulse the
+  // detector output high and count a false crossing. With nreso 1 every
+  // rising zc is decisive, so the boost then runs for the whole resonance.
+  logic boost_hold;
+  logic early;
+  logic single;
+
+  assign single = (nreso <= 4'd1);
+  assign early  = !single && (count == nreso - 4'd2);
+
+  always_ff @(posedge zc or posedge boost_clear)
     if (boost_clear)
-      boost <= 1'b0;
-    else if (ready && last)
-      boost <= 1'b1;
+      boost_hold <= 1'b0;
+    else if (ready && early)
+      boost_hold <= 1'b1;
+
+  assign boost = boost_hold | (ready & single & ~open & ~event_clear);
 
   // ---------------------------------------------------------------- delivery
   // The first below sample after lifted is registered comes from an evaluation

@@ -45,12 +45,14 @@ module seq_smoke_tb;
 
   // ---------------------------------------------------------------- zero crossings
   real last_rise = 0.0;
+  real prev_rise = 0.0;
   real last_fall = 0.0;
 
   initial begin
     zc = 1'b0;
     forever begin
       #ZC_HALF_NS zc = 1'b1;
+      prev_rise = last_rise;
       last_rise = $realtime;
       #ZC_HALF_NS zc = 1'b0;
       last_fall = $realtime;
@@ -126,6 +128,7 @@ module seq_smoke_tb;
   wire #0.1 ready_before = ready;
   wire #0.1 open_before  = open;
   wire #0.1 done_before  = done;
+  wire #0.1 boost_before = boost;
   wire #0.1 reset_before = pd | pd_ack;
 
   always @(posedge zc) begin
@@ -157,8 +160,11 @@ module seq_smoke_tb;
     check(zc_count == ((nreso == 0) ? 1 : nreso),
           $sformatf("open on zc %0d, nreso %0d", zc_count, nreso));
     check($realtime - last_rise < 1.0, "open not on a rising zc");
-    check(boost_rises == 1 && t_boost - last_fall < 1.0 && t_boost >= last_fall,
-          "boost not from the falling zc before");
+    if (nreso > 1)
+      check(boost_rises == 1 && t_boost - prev_rise < 1.0 && t_boost >= prev_rise,
+            "boost not from the rising zc before");
+    else
+      check(boost_rises <= 1 && boost_before, "boost not on through the resonance");
     #1;
     check(!boost, "boost still high after open");
     zc_count     = 0;
@@ -188,7 +194,7 @@ module seq_smoke_tb;
     @(posedge open);
     @(negedge done);
     #1;
-    check(!open && !stop && !chg && !boost, "outputs not clear after the event");
+    check(!open && !stop && !chg && (!boost || nreso <= 1), "outputs not clear after the event");
   endtask
 
   task automatic power_down;
@@ -196,6 +202,7 @@ module seq_smoke_tb;
     #5;
     check(ready === 1'b0 && chg === 1'b0 && open === 1'b0 && stop === 1'b0 &&
           boost === 1'b0 && clk_det === 1'b0, "outputs unknown or high in reset");
+    boost_rises = 0;
   endtask
 
   int groups [3] = '{1, 4, 15};
