@@ -12,7 +12,7 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all setup netlists junctions cycle test clean
+.PHONY: all setup netlists junctions cycle rows test clean
 
 all: netlists seq junctions
 
@@ -46,9 +46,20 @@ $(BUILD)/bench/junctions.inc: spice/cliresa.spice $(NETLISTS) scripts/junctions.
 	$(PYTHON) scripts/junctions.py --output $@ spice/cliresa.spice $(NETLISTS)
 
 # ---------------------------------------------------------------- runs
-cycle: all
-	signoff sim signoff/cliresa.toml cycle --corner tt --samples 0 \
+# the CI configuration stops receiver runs after 3 minutes; this one lifts
+# the cap to an hour for the full-length runs outside CI
+FULL := $(BUILD)/cliresa_full.toml
+
+$(FULL): signoff/cliresa.toml
+	@mkdir -p $(dir $@)
+	printf 'include  = "signoff/cliresa.toml"\npatience = 20\n' > $@
+
+cycle: all $(FULL)
+	signoff sim $(FULL) cycle --corner tt --samples 0 \
 	  --at pin_uw=2.8 --at nreso=4 --at events=3
+
+rows: all $(FULL)
+	signoff run $(FULL)
 
 test: all seq-smoke
 	$(PYTHON) -m pytest -q tests

@@ -37,7 +37,20 @@ the fix now in the design or the benches.
    spoiled the 90% start-up measurement. The bias and ZCD benches run with
    Gear integration.
 
-1.6 Isolated-well diode in the operating point
+1.6 Slow falling output of the ZCD
+   The last stage was starved by a long NMOS, so ZC_BAT fell over about
+   2.9 us. The down-shifter then drew crowbar current and its output
+   clocked the sequencer with a slow edge. A regenerative stage after the
+   starved stages now gives edges under 1 ns at about 0.5 pJ for a pair of
+   edges.
+
+1.7 Kicks past the rails in the ZCD
+   A 1 ns PD_BAT edge coupled into nodes held by nanoamps and forward-biased
+   junctions by up to 0.55 V. The internal PD inverters now switch through
+   long devices, idle nodes are clamped to VBAT in power-down, and the boost
+   decode switches open in about 20 ns.
+
+1.8 Isolated-well diode in the operating point
    With an isolated NMOS and its pw2dn diode on one node, the operating point
    showed about 2 uA/V from VC to ground, growing with the diode area, and a
    VC fed through 100 kohm settled at +1.23 V from a -0.3 V source. In the
@@ -102,7 +115,22 @@ the fix now in the design or the benches.
 
 3.5 Schmitt input on the down-shifter
    A Schmitt first stage drew about 1 nA statically and more on a slow ramp
-   than a plain inverter. The first stage is an inverter with L 2.
+   than a plain inverter, and its stack nodes were kicked past the rails.
+   The first stage is a plain inverter.
+
+3.6 Gate charge kicks in the shifters
+   A 3 V gate step in 1 ns pushed channel and overlap charge into nodes
+   held only by gates, 0.65 V past the rails in the down-shifter and
+   0.29 V below ground in the up-shifter latch. The down-shifter input now
+   has L 0.5 and an 18 fF MIM capacitor on its inner node, and the
+   up-shifter latch nodes carry dummy switches driven by the opposite
+   phase.
+
+3.7 StrongARM clock with VDDL absent
+   With VBAT up and VDDL absent, the StrongARM's clock shifter sits at a
+   balanced point (2.5 V at tt) in the operating point and the receiver
+   draws 77 uA at tt and 137 uA at ff_hot. The shifter has no default state
+   when both of its inputs are low. This is open and listed.
 
 4. Receiver benches
 -------------------
@@ -118,7 +146,33 @@ the fix now in the design or the benches.
    ``.options interp`` produced a corrupt transient in ngspice 45 with a
    5 ns output step. The benches keep the simulator's own time points.
 
-4.3 Named parameters
+4.3 Flip-flops losing state in the solver
+   With the kit's plain standard-cell netlists and ngspice's default
+   truncation tolerance, sequencer flip-flops changed state with their
+   inputs steady, usually after a long step was cut short. The inner stack
+   nodes of those netlists carry no junction or wire charge, and the solver
+   stepped across logic edges in one step. The cells now simulate as the
+   kit's layout, extracted with capacitance, and the receiver decks run with
+   ``trtol=1`` and ``chgtol=1e-17``. Gear integration and ``trtol`` of 2 or
+   3 did not cure it. The tolerance makes a receiver run take 10 to 30
+   minutes on one thread.
+
+4.4 Bench clock source
+   The gated clock was first a product of two smooth functions, which left a
+   25 MHz ripple of about 1e-16 V while CHG was low. Under the tight
+   tolerance the solver tracked it and a wake-up run stopped with a
+   timestep too small. The source is now exactly zero while CHG is low.
+
+4.5 False crossing when the boost switched in
+   With the boost started at the falling crossing, the ZCD output pulsed
+   high for a few nanoseconds as the boost legs switched in while the output
+   was low, and the sequencer counted the pulse as the decisive crossing.
+   SW1 then opened near the negative peak of VC. The boost now starts at the
+   rising crossing before the decisive one, while the output is high, and
+   runs for one full cycle. This costs about 1.8 pJ an event more than the
+   plan.
+
+4.6 Named parameters
    ``pi`` is not defined in ngspice parameter expressions, and a parameter
    that the deck defines itself is not accepted by signoff as an ``at``
    value. The decks use the number and leave pin_uw, nreso and events to

@@ -68,7 +68,10 @@ is not built yet and stands in ``signoff/pending``.
      - Every up-shifter output rises when VDDL is absent. PD_BAT high then
        opens SW2, closes SW1 and stops the bias.
      - ``standby`` (drain_novddl_na and the switch states printed beside
-       drain_na); ``level_shift`` (up_novddl_na)
+       drain_na, held by the own row standby_novddl); ``level_shift``
+       (up_novddl_na). The switches are safe, but the StrongARM clock
+       shifter has no default state and the drain is 137 uA at ff_hot,
+       which is open and listed.
    * - 6
      - An 8 mV offset at 3 sigma needs StrongARM inputs whose channel charge
        costs about 12 pJ an event.
@@ -82,7 +85,10 @@ is not built yet and stands in ``signoff/pending``.
        V_err reaches 90 to 150 mV.
      - fails verr
      - A 5 nA base current counts crossings. A boost of about 60 nA, set by
-       ZBIAS, runs from the falling crossing before the decisive one.
+       ZBIAS, runs before the decisive crossing. It starts at the rising
+       crossing before it, not the falling one, because switching the boost
+       in while the output is low pulsed the output and counted a false
+       crossing.
      - ``cycle`` verr row with samples at every corner; ``zcd_delay``
    * - 8
      - The quiescent budget exceeded its own line, and SW1's real gate
@@ -142,8 +148,8 @@ against the design as built.
      - The sequencer is also reset by pd_ack, PD_BAT shifted back to VDDL.
        PD_BAT stays high until the up-shifter sees VDDL, so the flip-flops
        are held in reset while VDDL ramps.
-     - a bench that ramps VDDL with PD low and the field present is *to
-       come*
+     - ``vddl_return`` (VDDL ramped with PD low and the field on), held by
+       the own rows vddl_return_junction and vddl_return_safe
    * - A2
      - The junction figure listed only junctions on VC and VSW, while an
        ordinary NMOS on a ZCD node that follows VC below ground would inject

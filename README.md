@@ -45,7 +45,33 @@ kit's transistor-level cells.
 
 ## 2. Results
 
-RESULTS_TABLE
+Each row of the specification is listed below with its limit and the
+figure measured at the typical corner (VBAT 3.0 V, VDDL 1.8 V, 27 C) unless
+another corner is named. Every figure comes from the schematic netlists (no
+layout is drawn yet), on transistors, with the sequencer as extracted kit
+cells. The column "run" names the command that made it.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| function_typical (good events) | at least 3 | 0 (2 events seen) | `make cycle` | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | -23.0 % | `make cycle` | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | not run to its end | | open |
+| V_err, mean plus 3 sigma | within 50 mV | 177 (31 at the first event) mV nominal, no samples | `make cycle` | open |
+| charge returned, mean plus 3 sigma | at most 5 % | 0.52 % nominal, no samples | `make cycle` | open |
+| wake-up | at most 200 us | not measured (solver stop) | `signoff sim ... wakeup` | open |
+| power-down drain, ff_hot | at most 10 nA | 5.56 nA at ff_hot | `signoff sim signoff/cliresa.toml standby --corner ff_hot` | met |
+| quiescent power, both rails | at most 300 nW | 406 nW | `make cycle` | open |
+| junction forward voltage | at most 200 mV | 641 mV at N_RESO 4 | `make cycle` | open |
+| bias start-up | at most 200 us | 61.4 us | `signoff sim signoff/cliresa.toml bias_start` | met |
+| bias loop gain | at most -6 dB | -8.25 dB | `signoff sim signoff/cliresa.toml bias_loop` | met |
+| model agreement | at most 10 % | model not built | | open |
+| sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | open |
+| drain with VDDL absent (own row), ff_hot | at most 10 nA | 137 uA at ff_hot | `signoff sim signoff/cliresa.toml standby --corner ff_hot` | open |
+
+The stretch rows (net energy at 1.0 uW, model efficiency of 35 %) are not
+run yet. Open rows and parts stand in `signoff/pending` with their reasons.
+The design review of the plan and its cover are in `doc/design_review.rst`,
+and the failures met while building are in `doc/design_notes.rst`.
 
 ## 3. Tools and commands
 
@@ -70,7 +96,22 @@ and the tests (Python unit tests, the sequencer smoke test and the whole
 fails if an EDA tool or the PDK is missing. `.ci/run` runs the same two
 steps and prints the open items.
 
-RUN_TIMES
+The following table gives the run times on one thread (ngspice 45, this
+machine, 8 cores shared).
+
+| Run | Time |
+|---|---|
+| `make setup cycle`, one cycle run at 2.8 uW, N_RESO 4, three events, tt | 25.5 min |
+| block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
+| `make setup test` (build, unit tests, smoke test, `signoff run`) | RUN_CI |
+
+A receiver run takes 10 to 30 minutes, far over the 30 s that the plan
+budgets. The sequencer runs as about 600 transistors of extracted kit cells,
+and the receiver decks need a tight truncation tolerance (`trtol=1`) to keep
+its flip-flops from losing state in the solver. The CI configuration
+therefore stops every receiver run (`cycle`, `wakeup`, `vddl_return`) after
+3 minutes, and their rows stand open in `signoff/pending`. `make rows` runs
+the whole sign-off with an hour for each run, outside CI.
 
 ## 4. Repository
 
