@@ -115,7 +115,12 @@ is not built yet and stands in ``signoff/pending``.
        on 8 cores before layout and flow.
      - misses the CI time aim
      - A cycle run at 2.8 uW, N_RESO 4 and three events is budgeted at 30 s.
-     - run times recorded in the README
+       The first build misses this by far: the run takes 25.5 minutes,
+       because the sequencer needs a tight truncation tolerance to keep its
+       flip-flops in the solver. CI stops receiver runs after 3 minutes and
+       their rows are open.
+     - run times recorded in the README; ``make rows`` runs the whole
+       sign-off without the cap
    * - 12
      - P_IN set on the bare tank puts only 2.44 uW into the tank once SW1 is
        in the loop, so every 2.8 uW row ran at 87% of its power.
