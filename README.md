@@ -103,7 +103,7 @@ machine, 8 cores shared).
 |---|---|
 | `make setup cycle`, one cycle run at 2.8 uW, N_RESO 4, three events, tt | 25.5 min |
 | block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
-| `make setup test` (build, unit tests, smoke test, `signoff run`) | RUN_CI |
+| `make setup test` (build, unit tests, smoke test, `signoff run`), ending SIGNOFF OPEN | 21.6 min on 8 cores |
 
 A receiver run takes 10 to 30 minutes, far over the 30 s that the plan
 budgets. The sequencer runs as about 600 transistors of extracted kit cells,
