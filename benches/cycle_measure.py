@@ -147,6 +147,7 @@ def analyse(data, nreso, events, vlogic, vdd):
     def span(name, start, stop):
         return at(time, data[name], stop) - at(time, data[name], start)
 
+    lifts = crossings(time, data["vsw"] - data["vc"], LIFT_SEPARATION, True)
     good = 0
     verr = []
     qret = []
@@ -159,8 +160,7 @@ def analyse(data, nreso, events, vlogic, vdd):
         if crossings_seen == nreso and net_charge > 0:
             good += 1
 
-        lifting = crossings(time, data["vsw"] - data["vc"], LIFT_SEPARATION, True)
-        lifting = lifting[(lifting > rise - 1e-6) & (lifting < fall)]
+        lifting = lifts[(lifts > rise - 1e-6) & (lifts < fall)]
         if len(lifting) == 0:
             raise MeasureError(f"event {index}: VSW never left VC")
         verr.append(1000.0 * at(time, data["vc"], lifting[0]))
