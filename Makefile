@@ -12,13 +12,15 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all setup netlists junctions cycle rows test clean
+.PHONY: all setup netlists junctions metered cycle rows test clean
 
-all: netlists seq junctions
+all: netlists seq junctions metered
 
 netlists: $(NETLISTS)
 
 junctions: $(BUILD)/bench/junctions.inc
+
+metered: $(BUILD)/bench/cliresa_metered.spice $(BUILD)/bench/diodes.ngs
 
 # ---------------------------------------------------------------- set-up
 # the EDA tools and the PDK come with the machine image; a missing one fails
@@ -43,7 +45,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------- bench support
 $(BUILD)/bench/junctions.inc: spice/cliresa.spice $(NETLISTS) scripts/junctions.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) scripts/junctions.py --output $@ spice/cliresa.spice $(NETLISTS)
+	$(PYTHON) scripts/junctions.py --output $@ --table $(BUILD)/bench/junctions.tsv \
+	  spice/cliresa.spice $(NETLISTS)
+
+$(BUILD)/bench/diodes.ngs: spice/cliresa.spice $(NETLISTS) scripts/kit_diodes.py scripts/junctions.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/kit_diodes.py --output $@ \
+	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice \
+	  spice/cliresa.spice $(NETLISTS)
+
+$(BUILD)/bench/cliresa_metered.spice: spice/cliresa.spice scripts/metered_top.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/metered_top.py $< $@ --saves $(BUILD)/bench/meters.inc
 
 # ---------------------------------------------------------------- runs
 # the CI configuration stops receiver runs after 3 minutes; this one lifts

@@ -7,9 +7,12 @@ SEQ_PORTS   := VDDL VSS clk pd pd_ack nreso_0 nreso_1 nreso_2 nreso_3 zc lifted 
                done below ready chg open stop boost clk_det
 SEQ_TEST    := tests/seq_smoke_tb.sv
 
+SEQ_COSIM   := $(BUILD)/seq/cosim
+
 .PHONY: seq seq-smoke seq-smoke-gates
 
-seq: $(BUILD)/seq/cliresa_seq.spice
+seq: $(BUILD)/seq/cliresa_seq.spice $(SEQ_COSIM)/cliresa_seq_cosim.so \
+     $(SEQ_COSIM)/cliresa_seq_cosim.spice
 
 # ---------------------------------------------------------------- synthesis
 # abc writes its scratch files under TMPDIR
@@ -20,6 +23,20 @@ $(BUILD)/seq/cliresa_seq.v: rtl/cliresa_seq.sv scripts/synth_seq.tcl
 $(BUILD)/seq/cliresa_seq.spice: $(BUILD)/seq/cliresa_seq.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $@ \
 	  --library $(SEQ_LIBRARY)/spice/sky130_fd_sc_hd.spice --ports "$(SEQ_PORTS)"
+
+# ---------------------------------------------------------------- co-simulated view
+# vlnggen names the library after the first .v source and builds in the
+# current folder
+$(SEQ_COSIM)/cliresa_seq_cosim.so: benches/cosim/cliresa_seq_cosim.v rtl/cliresa_seq.sv
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && ngspice -b -- vlnggen $(abspath $^) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -s $@
+
+$(SEQ_COSIM)/cliresa_seq_cosim.spice: $(BUILD)/seq/cliresa_seq.spice scripts/cosim_view.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/cosim_view.py $< $@ \
+	  --library '$$ROOT/$(SEQ_COSIM)/cliresa_seq_cosim.so'
 
 # ---------------------------------------------------------------- smoke tests
 seq-smoke: rtl/cliresa_seq.sv $(SEQ_TEST)
