@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# cycle_measure.py : per-event figures of the cycle bench
+# cycle_measure.py : figures of a receiver run
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +11,19 @@ import numpy as np
 HYSTERESIS = 5e-3
 LIFT_SEPARATION = 0.1
 QUIET_AFTER_EVENT = 1e-6
+QUIET_BEFORE_EVENT = 0.5e-6
+SW2_TURN_OFF = 5e-9
+
+METER_PREFIX = "v.xdut.vm_"
+SW2_DRIVE = "xdut.sw2_on_bat"
+
+# integrators of the cycle deck, in pJ and pC from the start of the run
+ENERGY_IN = "ein"
+CHARGE_BATTERY = "qbat"
+CHARGE_VDDL = "qdl"
+CHARGE_CLOCK = "qclk"
+CHARGE_FORWARD = "qfwd"
+CHARGE_REVERSE = "qrev"
 
 
 class MeasureError(Exception):
@@ -113,6 +125,12 @@ def zero_crossings(time, value, start, stop):
 
 # ---------------------------------------------------------------- figures
 
+def running_integral(time, value):
+    """Integral of value from the first sample, by the trapezoid rule."""
+    steps = 0.5 * (value[1:] + value[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 def event_edges(data, vlogic):
     time = data["time"]
     rises = crossings(time, data["chg"], 0.5 * vlogic, True)
@@ -130,69 +148,152 @@ def worst(values):
     return max(values, key=abs)
 
 
-def analyse(data, nreso, events, vlogic, vdd):
-    for name in ("time", "vc", "vsw", "chg", "ein", "ebat", "evdd", "eclk",
-                 "qpin", "qfwd", "qrev", "vfwd"):
-        if name not in data:
-            raise MeasureError(f"vector {name} missing")
+def require(data, names):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"vectors missing: {', '.join(missing)}")
+
+
+def meters(data):
+    """Block supply meters of the metered top, as (rail, block, vector)."""
+    found = []
+    for name in data:
+        if name.startswith(f"i({METER_PREFIX}"):
+            rail, _, block = name[len(METER_PREFIX) + 2:-1].partition("_")
+            if rail in ("vbat", "vddl"):
+                found.append((rail, block, name))
+    return found
+
+
+def weighted_median(values, weight):
+    """Median of values with each sample weighted by the time it stands for."""
+    order = np.argsort(values)
+    cumulative = np.cumsum(weight[order])
+    if cumulative[-1] <= 0:
+        raise MeasureError("no samples to weigh")
+    return float(values[order][np.searchsorted(cumulative, 0.5 * cumulative[-1])])
+
+
+def block_group(block):
+    if block.startswith("up_"):
+        return "level_up"
+    if block.startswith("dn_"):
+        return "level_down"
+    return block
+
+
+def charge_window(time, drive, level, rise, fall):
+    """Span in which SW2 is driven on within one event, with its turn-off."""
+    ons = crossings(time, drive, level, True)
+    offs = crossings(time, drive, level, False)
+    ons = ons[(ons > rise) & (ons < fall + 1e-6)]
+    if len(ons) == 0:
+        return None
+    offs = offs[offs > ons[0]]
+    stop = offs[0] if len(offs) else time[-1]
+    return float(ons[0]), float(stop) + SW2_TURN_OFF
+
+
+def no_logic(start, stop):
+    return 0.0
+
+
+def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
+    """Figures of one receiver run.
+
+    logic(start, stop) is the sequencer's own VDDL energy in pJ between two
+    instants of the run, which the co-simulated view does not draw from VDDL.
+    bounds are the start and end of the measured events where the logic was
+    replayed; otherwise they are the ends of the first and last transfers.
+    """
+    require(data, ["time", "vc", "vsw", "chg", "vbat", "vddl", ENERGY_IN, CHARGE_BATTERY,
+                   CHARGE_VDDL, CHARGE_CLOCK, CHARGE_FORWARD, CHARGE_REVERSE, SW2_DRIVE])
     time = data["time"]
+    energy_in = data[ENERGY_IN]
+    charge_bat = data[CHARGE_BATTERY]
+    energy_bat = vdd * charge_bat
+    energy_vddl = vlogic * data[CHARGE_VDDL]
+    energy_clk = vlogic * data[CHARGE_CLOCK]
+    forward = data[CHARGE_FORWARD]
+    reverse = data[CHARGE_REVERSE]
+
+    def span(series, start, stop):
+        return at(time, series, stop) - at(time, series, start)
+
+    def drawn(start, stop):
+        """Energy from VDDL, logic included, and from the clock source."""
+        return (span(energy_vddl, start, stop) + logic(start, stop)
+                + span(energy_clk, start, stop))
+
     edges = event_edges(data, vlogic)
     measured = edges[1:events + 1]
     figures = {"events_seen": len(edges)}
-    figures["vfwd_mv"] = 1000.0 * float(np.max(data["vfwd"]))
     if len(measured) < 1:
         figures["good_events"] = 0
         return figures
-
-    def span(name, start, stop):
-        return at(time, data[name], stop) - at(time, data[name], start)
 
     lifts = crossings(time, data["vsw"] - data["vc"], LIFT_SEPARATION, True)
     good = 0
     verr = []
     qret = []
-    quiet_energy = 0.0
-    quiet_time = 0.0
+    quiet = []
     for index, (rise, fall) in enumerate(measured, start=1):
         previous_fall = edges[index - 1][1]
         crossings_seen = zero_crossings(time, data["vc"], previous_fall, rise + 1e-6)
-        net_charge = span("qpin", previous_fall, fall)
-        if crossings_seen == nreso and net_charge > 0:
+        if crossings_seen == nreso and span(charge_bat, previous_fall, fall) > 0:
             good += 1
 
         lifting = lifts[(lifts > rise - 1e-6) & (lifts < fall)]
-        if len(lifting) == 0:
-            raise MeasureError(f"event {index}: VSW never left VC")
-        verr.append(1000.0 * at(time, data["vc"], lifting[0]))
+        if len(lifting):
+            verr.append(1000.0 * at(time, data["vc"], lifting[0]))
 
-        forward = span("qfwd", rise, fall + 20e-9)
-        reverse = span("qrev", rise, fall + 20e-9)
-        if forward <= 0:
-            raise MeasureError(f"event {index}: no charge delivered")
-        qret.append(100.0 * reverse / forward)
+        window = charge_window(time, data[SW2_DRIVE], 0.5 * vdd, rise, fall)
+        if window is not None and span(forward, *window) > 0:
+            qret.append(100.0 * span(reverse, *window) / span(forward, *window))
 
-        start = previous_fall + QUIET_AFTER_EVENT
-        if rise > start:
-            quiet_energy += (-span("ebat", start, rise) + span("evdd", start, rise)
-                             + span("eclk", start, rise))
-            quiet_time += rise - start
+        if rise - QUIET_BEFORE_EVENT > previous_fall + QUIET_AFTER_EVENT:
+            quiet.append((previous_fall + QUIET_AFTER_EVENT, rise - QUIET_BEFORE_EVENT))
 
-    first, last = edges[0][1], measured[-1][1]
-    energy_in = span("ein", first, last)
-    energy_net = span("ebat", first, last) - span("evdd", first, last) - span("eclk", first, last)
-    if energy_in <= 0:
+    first, last = bounds if bounds is not None else (edges[0][1], measured[-1][1])
+    delivered = span(energy_in, first, last)
+    if delivered <= 0:
         raise MeasureError("no energy into the coil port")
+    net = span(energy_bat, first, last) - drawn(first, last)
     figures.update({
         "good_events": good,
-        "eff_pct": 100.0 * energy_net / energy_in,
-        "net_energy_pj": energy_net,
-        "energy_in_pj": energy_in,
-        "clock_energy_pj": span("eclk", first, last),
-        "logic_energy_pj": span("evdd", first, last),
-        "verr_mv": worst(verr),
-        "qret_pct": max(qret),
-        "quiescent_nw": 1e-3 * quiet_energy / quiet_time if quiet_time > 0 else float("nan"),
+        "eff_pct": 100.0 * net / delivered,
+        "net_energy_pj": net,
+        "energy_in_pj": delivered,
+        "clock_energy_pj": span(energy_clk, first, last),
+        "logic_energy_pj": logic(first, last),
     })
+    if verr:
+        figures["verr_mv"] = worst(verr)
+    if qret:
+        figures["qret_pct"] = max(qret)
+
+    if quiet:
+        seconds = sum(stop - start for start, stop in quiet)
+
+        def mean_power(energy):
+            return 1e-3 * sum(energy(start, stop) for start, stop in quiet) / seconds
+
+        figures["quiescent_nw"] = (mean_power(drawn)
+                                   - mean_power(lambda a, b: span(energy_bat, a, b)))
+        weight = np.zeros_like(time)
+        inside = np.zeros(len(time), dtype=bool)
+        for start, stop in quiet:
+            inside |= (time >= start) & (time <= stop)
+        weight[inside] = np.gradient(time)[inside]
+        shares = {}
+        for rail, block, name in meters(data):
+            group = block_group(block)
+            if group != "seq":
+                shares.setdefault(group, 0.0)
+                shares[group] += 1e9 * weighted_median(data[rail] * data[name], weight)
+        shares["logic"] = mean_power(logic)
+        for group in sorted(shares):
+            figures[f"quiescent_{group}_nw"] = shares[group]
     return figures
 
 
@@ -201,21 +302,3 @@ def parameter(name):
     if value is None:
         raise MeasureError(f"parameter {name} not set")
     return float(value)
-
-
-def main():
-    try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        data = read_raw(folder / "cycle.raw")
-        figures = analyse(data, round(parameter("nreso")), round(parameter("events")),
-                          parameter("vlogic"), parameter("vdd"))
-    except MeasureError as error:
-        print(f"cycle_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0 if figures["good_events"] > 0 else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

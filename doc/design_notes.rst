@@ -152,10 +152,11 @@ the fix now in the design or the benches.
    inputs steady, usually after a long step was cut short. The inner stack
    nodes of those netlists carry no junction or wire charge, and the solver
    stepped across logic edges in one step. The cells now simulate as the
-   kit's layout, extracted with capacitance, and the receiver decks run with
-   ``trtol=1`` and ``chgtol=1e-17``. Gear integration and ``trtol`` of 2 or
-   3 did not cure it. The tolerance makes a receiver run take 10 to 30
-   minutes on one thread.
+   kit's layout, extracted with capacitance. The receiver decks first ran
+   with ``trtol=1`` and ``chgtol=1e-17``, which made a receiver run take 10
+   to 30 minutes on one thread. The receiver runs now co-simulate the
+   sequencer (note 4.7), and only the replay and ``vddl_return`` keep the
+   gate netlist on transistors, at the default tolerances.
 
 4.4 Bench clock source
    The gated clock was first a product of two smooth functions, which left a
@@ -177,3 +178,60 @@ the fix now in the design or the benches.
    that the deck defines itself is not accepted by signoff as an ``at``
    value. The decks use the number and leave pin_uw, nreso and events to
    the rows.
+
+4.7 Sequencer co-simulated in receiver runs
+   The gate netlist on transistors made a receiver run 3.9 times slower to
+   load. Receiver runs now simulate the sequencer's RTL through Verilator in
+   a d_cosim instance, with kit inverters loading its inputs and kit buffers
+   driving its outputs. The logic energy is then taken from a replay of the
+   recorded inputs into the gate netlist on transistors, which must
+   reproduce every output edge within 5 ns. The boundary cells run from a
+   copy of VDDL that draws nothing from the rail, so their charge is not
+   counted twice.
+
+4.8 XSPICE lowers the truncation tolerance
+   With any XSPICE 'A' device in a circuit, ngspice lowers ``trtol`` to 1
+   for the whole circuit and says so once in the log. The first co-simulated
+   three-event run took about 5 minutes for that reason. ``set xtrtol=7`` in
+   the configuration's init keeps the solver's default, and the same run
+   took 78 s.
+
+4.9 Kit diodes with a near-zero series resistance
+   The tank's ring-up before the first event depended on the maximum step
+   and the solver. At 28.1 mV of source amplitude the peak of VC between 25
+   and 35 us was 126, 168 and 105 mV at 50, 100 and 200 ns (trapezoidal) and
+   262 to 370 mV with Gear, against 114 mV for the bare tank with a 31 ohm
+   switch. The AC calibration of P_IN gave 28.1 mV with the plain top level,
+   35.0 mV with a meter in every block pin and 42.9 mV with KLU. The cause
+   is the kit's junction diode models, whose ``rs`` of 9e-10 ohm applies to
+   an area given in um2, so the isolated-well diode of SW1 (440 um2) puts a
+   series conductance near 5e11 S into the matrix. With ``rs`` cleared by
+   ``altermod`` on every kit diode of the analog cells, the calibration gave
+   30.46 mV with either solver, with and without meters, and VC peaked at
+   123 mV at 100 and 200 ns, as the bare tank does at that amplitude. The
+   receiver decks source ``build/bench/diodes.ngs``, written by
+   ``scripts/kit_diodes.py``, before their first analysis. The junctions'
+   current and capacitance are the kit's.
+
+4.10 Energies summed after the run
+   The figures were first integrated from saved currents after the run.
+   Where the trapezoidal rule rang on a supply current and the next step was
+   first order, the sum was off by up to 2.5 pJ, and the clock energy over
+   three events came out at -1.7 pJ. The cycle deck integrates each energy
+   and charge in the simulator again (a current into 1 F), which follows
+   the circuit's own steps. Only the quiescent shares of the blocks are
+   summed after the run, and they are a guide, not a figure of a row.
+
+4.11 Run length
+   A fixed stop time of ``tpd + twake + (events+1)*nreso/fsrc + 30u`` ran
+   on for about a quarter of the run after the last measured event at tt.
+   A bench-side counter (an XSPICE divider on CHG) now stops the transient
+   2 us after the last measured event ends. The fixed time still bounds a
+   run whose events do not come.
+
+4.12 Maximum step
+   With the diodes' series resistance cleared (note 4.9), the peak of VC
+   between 25 and 35 us at 30.46 mV of source amplitude was 122.97 mV at
+   50 and 100 ns of maximum step, 122.90 mV at 200 ns and 122.39 mV at
+   500 ns. The cycle deck uses 500 ns, 0.5 % low on the ring-up, because
+   the run budget has no room for the extra time points.

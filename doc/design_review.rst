@@ -172,3 +172,65 @@ against the design as built.
      - The bench clock runs free at 25.004 MHz, so its phase walks by about
        a third of a period from one N_RESO 4 event to the next.
      - ``cycle`` (qret_pct, worst event)
+
+3. Findings on the revision
+---------------------------
+
+The revision of the sequencer views, the replay, the junction monitor and the
+budgets was read by a reviewer who had the requirement, the plan and the first
+build's measured figures. The table gives each case and its cover. A cover
+marked *to come* belongs to a part that is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A replay at a tolerance where the gate netlist loses state opens SW1
+       two crossings late and still charges its energy, about 2 pJ an event.
+     - efficiency, net energy and quiescent silently wrong
+     - The replay records its outputs, and the run fails as unmeasurable
+       when a replayed edge is missing, extra or more than 5 ns from the
+       co-simulated one. The replay runs at the default tolerances, where
+       the extracted cells hold their state, and is timed.
+     - ``tests/test_replay.py`` (edges that agree, one 10 ns late, one
+       missing, one extra); ``cycle`` (replay_edge_ns and replay_s printed);
+       replay time in the README
+   * - 14
+     - The plan's own figures miss the run budget. About 69 three-event
+       runs at 260 s each take 37 minutes on 8 cores.
+     - misses the CI time aim
+     - A three-event run must take at most 90 s with its replay. XSPICE's
+       silent trtol of 1 is undone, the transient stops after the last
+       measured event, and the junction monitor runs after the transient.
+     - run times of the tt cycle run and of CI in the README
+   * - 15
+     - A co-simulated sequencer keeps its state when VDDL falls, so a
+       flip-flop that powers up with SW1 open is never seen.
+     - fails junction on VDDL return
+     - ``vddl_return`` keeps the gate netlist on transistors and forces the
+       flip-flops into each state by .ic while VDDL ramps with PD low and
+       the tank ringing.
+     - ``vddl_return`` (rows vddl_return_junction and vddl_return_safe)
+   * - 16
+     - At 1.5 uW, N_RESO 10 and ff_hot the quiescent power loses about
+       9 pJ an event unless it is about 100 nW at tt, logic included.
+     - fails net energy at ff_hot
+     - Quiescent power is budgeted at 100 nW at tt with a sequencer line.
+     - ``cycle`` (quiescent_nw and each block's quiescent_*_nw); net_energy
+       row at every corner
+   * - 17
+     - The termination threshold set by a skewed pair moves from +21 mV at
+       tt to -25 mV at ss_cold, and the worst event returns 39 % of its
+       charge.
+     - fails charge return at ss_cold
+     - The threshold becomes a bias current into a replica of SW2.
+     - *to come*: ``vdet_offset`` threshold as a current at every corner;
+       ``cycle`` charge_return row with samples at every corner
+

@@ -1,0 +1,804 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# replay.py : sequencer gate netlist replayed from a receiver run
+# ----------------------------------------------------------------------------
+
+import argparse
+import subprocess
+import sys
+import time as clock
+from collections import Counter, namedtuple
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cycle_measure import MeasureError, read_raw
+
+# ---------------------------------------------------------------- pins
+# gate netlist port and the receiver run's vector that recorded it
+
+INPUTS = {
+    "clk":     "clk",
+    "pd":      "pd",
+    "pd_ack":  "xdut.pd_ack",
+    "nreso_0": "nreso0",
+    "nreso_1": "nreso1",
+    "nreso_2": "nreso2",
+    "nreso_3": "nreso3",
+    "zc":      "xdut.zc",
+    "lifted":  "xdut.lifted",
+    "done":    "xdut.done",
+    "below":   "xdut.below",
+}
+
+OUTPUTS = {
+    "ready":   "ready",
+    "chg":     "chg",
+    "open":    "xdut.open",
+    "stop":    "xdut.stop",
+    "boost":   "xdut.boost",
+    "clk_det": "xdut.clk_det",
+}
+
+SUBCIRCUIT = "cliresa_seq"
+LOAD_CELL  = "sky130_fd_sc_hd__inv_1"
+PIN_LOAD   = {"ready": "5f", "chg": "5f"}
+
+# ---------------------------------------------------------------- replay timing
+TOLERANCE   = 5e-9
+SETTLE      = 0.5e-6
+QUIET       = 1e-6
+LEAD        = 0.2e-6
+MIN_CUT     = 1e-6
+MAX_STEP    = 1e-6
+TIME_STEP   = 1e-9
+ANCHOR_WAIT = 0.5e-6
+SWING       = 0.8
+LOGIC_RANGE = (-0.25, 1.25)
+
+# wake-up preamble, times from its start
+PREAMBLE_RESET   = 0.2e-6
+PREAMBLE_LEVELS  = 0.3e-6
+PREAMBLE_RELEASE = 0.4e-6
+PREAMBLE_ZC      = (0.6e-6, 0.8e-6, 1.0e-6, 1.2e-6)
+PREAMBLE_LENGTH  = 1.7e-6
+
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
+             "set num_threads=1")
+
+Edge = namedtuple("Edge", "time rising")
+Drive = namedtuple("Drive", "time rising transition")
+
+
+# ---------------------------------------------------------------- edges
+
+def edges(time, value, level):
+    """Rising and falling crossings of level, interpolated, in time order."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("time and value differ in shape")
+    above = value > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return [Edge(float(t), bool(rising)) for t, rising in zip(crossing, above[index + 1])]
+
+
+def drive_edges(time, value, level, vlogic):
+    """Input edges at the instants that the co-simulated logic saw them.
+
+    The logic samples its inputs at the receiver's time points, so an edge
+    counts at the first sample past the level, which trails the interpolated
+    crossing by up to a whole time step (500 ns across some zc edges). The
+    transition is the 10 to 90% time where the receiver resolved it, else None.
+    """
+    above = value > level
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        rising = bool(above[index + 1])
+        found.append(Drive(float(time[index + 1]), rising,
+                           transition(time, value, index, rising, vlogic)))
+    return found
+
+
+def transition(time, value, index, rising, vlogic):
+    sign = 1.0 if rising else -1.0
+    signed = sign * value
+    low = sign * (0.1 if rising else 0.9) * vlogic
+    high = sign * (0.9 if rising else 0.1) * vlogic
+
+    start = index
+    while start > 0 and signed[start] > low:
+        start -= 1
+    stop = index + 1
+    while stop < len(value) - 1 and signed[stop] < high:
+        stop += 1
+    if signed[start] > low or signed[stop] < high:
+        return None
+
+    t10 = np.interp(low, signed[start:start + 2], time[start:start + 2])
+    t90 = np.interp(high, signed[stop - 1:stop + 1], time[stop - 1:stop + 1])
+    spread = float(t90 - t10)
+    step = max(time[start + 1] - time[start], time[stop] - time[stop - 1])
+    return spread if 0 < step <= spread else None
+
+
+def without_runts(found, width):
+    """Edges less the pairs that bound a pulse narrower than width.
+
+    A gate that races two inputs (clk_det as CHG falls with CLK rising) can
+    leave a runt that the zero-delay RTL does not, and no state rides on it.
+    """
+    kept = []
+    for edge in found:
+        if kept and kept[-1].rising != edge.rising and edge.time - kept[-1].time < width:
+            kept.pop()
+        else:
+            kept.append(edge)
+    return kept
+
+
+def compare_edges(reference, replayed, tolerance=TOLERANCE):
+    """Largest time difference between recorded and replayed edges, by signal.
+
+    Raises when an edge is missing, extra, of the wrong direction or further
+    than the tolerance from its partner. Pulses narrower than the tolerance
+    are left out on both sides.
+    """
+    if set(reference) != set(replayed):
+        raise MeasureError(f"signals differ: {sorted(reference)} against {sorted(replayed)}")
+    largest = 0.0
+    for name in sorted(reference):
+        recorded = without_runts(reference[name], tolerance)
+        played = without_runts(replayed[name], tolerance)
+        for index in range(max(len(recorded), len(played))):
+            if index >= len(played):
+                raise MeasureError(f"{name}: edge at {us(recorded[index].time)} missing "
+                                   f"from the replay")
+            if index >= len(recorded):
+                raise MeasureError(f"{name}: extra replayed edge at {us(played[index].time)}")
+            expected, found = recorded[index], played[index]
+            difference = abs(found.time - expected.time)
+            if difference > tolerance:
+                if matched_later(played, expected, index, tolerance):
+                    raise MeasureError(f"{name}: extra replayed edge at {us(found.time)}")
+                if matched_later(recorded, found, index, tolerance):
+                    raise MeasureError(f"{name}: edge at {us(expected.time)} missing "
+                                       f"from the replay")
+                raise MeasureError(f"{name}: edge at {us(expected.time)} replayed "
+                                   f"{1e9 * (found.time - expected.time):+.1f} ns away")
+            if found.rising != expected.rising:
+                raise MeasureError(f"{name}: edge at {us(expected.time)} replayed in the "
+                                   f"wrong direction")
+            largest = max(largest, difference)
+    return largest
+
+
+def matched_later(others, edge, index, tolerance):
+    return any(abs(other.time - edge.time) <= tolerance and other.rising == edge.rising
+               for other in others[index + 1:])
+
+
+def us(instant):
+    return f"{1e6 * instant:.4f} us"
+
+
+# ---------------------------------------------------------------- recorded vectors
+
+def recorded_time(data):
+    if "time" not in data:
+        raise MeasureError("vector time missing")
+    time = np.asarray(data["time"], dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise MeasureError("time is not increasing")
+    return time
+
+
+def logic_vector(data, name, vlogic):
+    time = recorded_time(data)
+    if name not in data:
+        raise MeasureError(f"vector {name} missing")
+    value = np.asarray(data[name], dtype=float)
+    if value.shape != time.shape:
+        raise MeasureError(f"vector {name} has {value.size} points, time has {time.size}")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError(f"vector {name} holds a value that is not a number")
+    low, high = (limit * vlogic for limit in LOGIC_RANGE)
+    if value.min() < low or value.max() > high:
+        raise MeasureError(f"vector {name} leaves the logic range, "
+                           f"{value.min():.3g} to {value.max():.3g} V")
+    return value
+
+
+def input_drives(data, vlogic):
+    """Edges and start level of every input, and each input's usual transition.
+
+    An edge that the receiver stepped over takes the median transition of the
+    same input's resolved edges, of either direction, else of every input.
+    """
+    time = recorded_time(data)
+    drives, start = {}, {}
+    for port, name in INPUTS.items():
+        value = logic_vector(data, name, vlogic)
+        drives[port] = drive_edges(time, value, 0.5 * vlogic, vlogic)
+        start[port] = bool(value[0] > 0.5 * vlogic)
+
+    every = [d.transition for found in drives.values() for d in found if d.transition]
+    if not every:
+        raise MeasureError("the receiver run resolved no input edge")
+    usual = {}
+    for port, found in drives.items():
+        own = [d.transition for d in found if d.transition]
+        usual[port] = float(np.median(own or every))
+        for index, drive in enumerate(found):
+            if drive.transition is None:
+                same = [d.transition for d in found if d.transition and d.rising == drive.rising]
+                found[index] = drive._replace(transition=float(np.median(same)) if same
+                                              else usual[port])
+    return drives, start, usual
+
+
+def output_edges(data, vlogic, start, stop):
+    time = recorded_time(data)
+    found = {}
+    for port, name in OUTPUTS.items():
+        value = logic_vector(data, name, vlogic)
+        found[port] = [e for e in edges(time, value, 0.5 * vlogic) if start <= e.time <= stop]
+    return found
+
+
+def output_levels(data, vlogic, instant):
+    time = recorded_time(data)
+    return {port: bool(np.interp(instant, time, logic_vector(data, name, vlogic)) > 0.5 * vlogic)
+            for port, name in OUTPUTS.items()}
+
+
+def levels_at(drives, start, instant):
+    level = {}
+    for port, found in drives.items():
+        before = [d for d in found if d.time <= instant]
+        level[port] = before[-1].rising if before else start[port]
+    return level
+
+
+# ---------------------------------------------------------------- events
+
+def event_windows(data, vlogic):
+    """One window per event, each ending a settling time after done has fallen.
+
+    The first window starts with the run, every later one where the previous
+    window ends, so the logic is quiet at every boundary.
+    """
+    time = recorded_time(data)
+    done = logic_vector(data, INPUTS["done"], vlogic)
+    falls = [d.time for d in drive_edges(time, done, 0.5 * vlogic, vlogic) if not d.rising]
+    ends = [fall + ANCHOR_WAIT for fall in falls if fall + ANCHOR_WAIT <= time[-1]]
+    starts = [float(time[0])] + ends[:-1]
+    return list(zip(starts, ends))
+
+
+def edge_counts(data, window, vlogic):
+    """Rising and falling edges of every recorded pin inside a window."""
+    time = recorded_time(data)
+    start, stop = window
+    counts = Counter()
+    for port, name in list(INPUTS.items()) + list(OUTPUTS.items()):
+        for edge in edges(time, logic_vector(data, name, vlogic), 0.5 * vlogic):
+            if start <= edge.time <= stop:
+                counts[(port, edge.rising)] += 1
+    return counts
+
+
+def event_groups(data, windows, vlogic):
+    """Windows grouped by their edge counts, each group led by its first window.
+
+    One replayed window stands for every other of its group, because those
+    counted the same crossings, clocked the same cycles and drove the same
+    outputs, so the gate netlist drew the same energy in each.
+    """
+    groups = {}
+    for window in windows:
+        counts = edge_counts(data, window, vlogic)
+        key = frozenset(counts.items())
+        groups.setdefault(key, []).append(window)
+    return [(members[0], members) for members in groups.values()]
+
+
+# ---------------------------------------------------------------- segments
+
+@dataclass
+class Segment:
+    """A span of the receiver run played into the gate netlist, quiet gaps cut."""
+    anchor: float
+    stop: float
+    preamble: bool
+    replay_start: float = 0.0
+    kept: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
+
+    def to_replay(self, instant):
+        for start, stop, offset in self.kept:
+            if instant <= stop:
+                return offset + max(instant, start) - start
+        start, stop, offset = self.kept[-1]
+        return offset + stop - start
+
+    def replay_stop(self):
+        start, stop, offset = self.kept[-1]
+        return offset + stop - start
+
+    def to_receiver(self, instants):
+        replay_points, receiver_points = [], []
+        for start, stop, offset in self.kept:
+            replay_points += [offset, offset + stop - start]
+            receiver_points += [start, stop]
+        return np.interp(instants, replay_points, receiver_points)
+
+
+def anchor_before(data, drives, vlogic, start):
+    """An instant at or before start whose co-simulated state is known.
+
+    From the fall of done with READY high until the next zc rise, the count,
+    open, boost and the clock-side flops are all clear, and a wake-up
+    preamble brings the gate netlist to exactly that state. Without such an
+    instant the replay starts with the run itself.
+    """
+    time = recorded_time(data)
+    changing = sorted(d.time for port in ("pd", "pd_ack", "done") for d in drives[port])
+    changing += [d.time for d in drives["zc"] if d.rising]
+    falls = [d.time for d in drives["done"] if not d.rising]
+    for fall in reversed(falls):
+        anchor = fall + ANCHOR_WAIT
+        if anchor > start + 1e-15:
+            continue
+        if any(fall < t <= anchor for t in changing):
+            continue
+        if not output_levels(data, vlogic, anchor)["ready"]:
+            continue
+        return anchor, True
+    return float(time[0]), False
+
+
+def plan(data, windows, drives, vlogic):
+    """Segments covering the windows, and the replay's length."""
+    time = recorded_time(data)
+    if not windows:
+        raise MeasureError("no window to replay")
+    segments = []
+    for start, stop in sorted((float(a), float(b)) for a, b in windows):
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {us(start)} to {us(stop)} is outside the run")
+        anchor, preamble = anchor_before(data, drives, vlogic, start)
+        if segments and anchor <= segments[-1].stop:
+            segments[-1].stop = max(segments[-1].stop, stop)
+        else:
+            segments.append(Segment(anchor, stop, preamble))
+
+    replay_time = 0.0
+    for segment in segments:
+        if segment.preamble:
+            replay_time += PREAMBLE_LENGTH
+        segment.replay_start = replay_time
+        marks = [segment.anchor] + sorted({d.time for found in drives.values() for d in found
+                                           if segment.anchor < d.time <= segment.stop})
+        start, offset = segment.anchor, replay_time
+        for index, mark in enumerate(marks):
+            following = marks[index + 1] if index + 1 < len(marks) else segment.stop + LEAD
+            cut_start = mark + SETTLE + QUIET
+            cut_stop = following - LEAD
+            if cut_stop - cut_start < MIN_CUT:
+                continue
+            segment.kept.append((start, cut_start, offset))
+            segment.cuts.append((cut_start, cut_stop))
+            offset += cut_start - start
+            start = cut_stop
+        segment.kept.append((start, segment.stop, offset))
+        replay_time = offset + segment.stop - start
+    return segments, replay_time
+
+
+# ---------------------------------------------------------------- stimulus
+
+def stimulus(segments, drives, start, usual):
+    """Replay-time edges of every input, and the level each starts from."""
+    played = {port: [] for port in INPUTS}
+    initial = dict(start)
+    if segments[0].preamble:
+        initial = levels_at(drives, start, segments[0].anchor)
+        initial.update(pd=True, pd_ack=True, zc=False)
+
+    level = dict(initial)
+    for segment in segments:
+        if segment.preamble:
+            origin = segment.replay_start - PREAMBLE_LENGTH
+            level = preamble(played, level, levels_at(drives, start, segment.anchor),
+                             origin, usual)
+        for port, found in drives.items():
+            for drive in found:
+                if segment.anchor < drive.time <= segment.stop:
+                    played[port].append(drive._replace(time=segment.to_replay(drive.time)))
+                    level[port] = drive.rising
+    return played, initial
+
+
+def preamble(played, level, target, origin, usual):
+    """Reset, then wake the gate netlist with two zc rises, ending at target levels.
+
+    PD and its acknowledge release together, and the count starts at zero
+    because READY is still low at the second rise.
+    """
+    def edge(port, offset, rising):
+        played[port].append(Drive(origin + offset, rising, usual[port]))
+
+    if not level["pd"] or not level["pd_ack"]:
+        edge("pd", PREAMBLE_RESET, True)
+        edge("pd_ack", PREAMBLE_RESET, True)
+    if level["zc"]:
+        edge("zc", PREAMBLE_LEVELS, False)
+    for port in INPUTS:
+        if port not in ("pd", "pd_ack", "zc") and level[port] != target[port]:
+            edge(port, PREAMBLE_LEVELS, target[port])
+    edge("pd", PREAMBLE_RELEASE, False)
+    edge("pd_ack", PREAMBLE_RELEASE, False)
+    pulses = PREAMBLE_ZC if not target["zc"] else PREAMBLE_ZC[:3]
+    for index, offset in enumerate(pulses):
+        edge("zc", offset, index % 2 == 0)
+    return dict(target)
+
+
+def pwl(played, initial, vlogic):
+    """PWL corners, each edge a ramp of its transition centred on its time."""
+    points = [(0.0, vlogic if initial else 0.0)]
+    for drive in sorted(played):
+        ramp = drive.transition / SWING
+        begin = max(drive.time - 0.5 * ramp, points[-1][0] + 1e-12)
+        points.append((begin, points[-1][1]))
+        points.append((begin + ramp, vlogic if drive.rising else 0.0))
+    return points
+
+
+# ---------------------------------------------------------------- deck
+
+def ports_of(gates):
+    for line in Path(gates).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == SUBCIRCUIT:
+            return words[2:]
+    raise MeasureError(f"no subcircuit {SUBCIRCUIT} in {gates}")
+
+
+def write_deck(path, header, netlist, gates, played, initial, vlogic, stop):
+    ports = ports_of(gates)
+    expected = ["VDDL", "VSS"] + list(INPUTS) + list(OUTPUTS)
+    if sorted(ports) != sorted(expected):
+        raise MeasureError(f"{SUBCIRCUIT} has ports {' '.join(ports)}, "
+                           f"not the replayed pins")
+    nodes = {"VDDL": "vddl", "VSS": "0"}
+
+    lines = [
+        "* replay.sp : sequencer gate netlist driven by a recorded receiver run",
+        "",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {Path(gates).resolve()}",
+        "",
+        "* ---------------------------------------------------------------- supplies",
+        "* the output loads draw from their own rail, so vvddl meters the gates alone",
+        f"vvddl  vddl   0 {vlogic:.6g}",
+        f"vloads vloads 0 {vlogic:.6g}",
+        "",
+        "* ---------------------------------------------------------------- VDDL charge",
+        "* in pC, a current into 1 F integrated on the simulator's own steps,",
+        "* because a sum of the saved current misses where trapezoidal ringing",
+        "* meets a first-order step",
+        "bqdl 0 qdl i={-(time>0)*1e12*i(vvddl)}",
+        "cqdl qdl 0 1",
+        "rqdl qdl 0 1T",
+        "",
+        "* ---------------------------------------------------------------- sequencer",
+        f"xseq {' '.join(nodes.get(port, port) for port in ports)} {SUBCIRCUIT}",
+        "",
+        "* ---------------------------------------------------------------- output loads",
+    ]
+    for port in OUTPUTS:
+        lines.append(f"xload_{port} {port} 0 0 vloads vloads load_{port} {LOAD_CELL}")
+    for port, capacitance in PIN_LOAD.items():
+        lines.append(f"cload_{port} {port} 0 {capacitance}")
+
+    lines += ["", "* ---------------------------------------------------------------- inputs"]
+    for port in INPUTS:
+        corners = " ".join(f"{t:.12g} {v:.6g}" for t, v in pwl(played[port], initial[port],
+                                                                 vlogic))
+        lines.append(f"vin_{port} {port} 0 pwl({corners})")
+
+    lines += [
+        "",
+        f".save v(qdl) {' '.join(f'v({port})' for port in OUTPUTS)}",
+        "",
+        ".control",
+        f"tran {TIME_STEP:.6g} {stop:.12g} 0 {MAX_STEP:.6g}",
+        "rusage all",
+        "write replay.raw",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text(fold("\n".join(lines)))
+
+
+def fold(text, width=100):
+    """Continue long element lines; dot lines such as .include stay whole."""
+    lines = []
+    for line in text.splitlines():
+        while len(line) > width and not line.startswith("."):
+            cut = line.rfind(" ", 0, width)
+            if cut <= 2:
+                break
+            lines.append(line[:cut])
+            line = "+ " + line[cut + 1:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, timeout):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    raw = folder / "replay.raw"
+    raw.unlink(missing_ok=True)
+    began = clock.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, timeout=timeout,
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise MeasureError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"replay still running after {timeout} s") from error
+    seconds = clock.monotonic() - began
+    log = result.stdout + result.stderr
+    (folder / "replay.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or failed or not raw.exists():
+        detail = failed[0] if failed else f"exit status {result.returncode}"
+        raise MeasureError(f"replay simulation failed ({detail}), see {folder / 'replay.log'}")
+    return seconds, log
+
+
+def usage(log, name):
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return int(float(value))
+    raise MeasureError(f"replay log has no '{name}'")
+
+
+# ---------------------------------------------------------------- result
+
+@dataclass
+class Replay:
+    """VDDL energy of the replayed gate netlist on the receiver run's time."""
+    spans: list
+    segments: list
+    outputs: dict
+    leakage: float
+    seconds: float
+    worst_edge: float
+    points: int
+    rejected: int
+
+    def energy(self, start, stop):
+        """Energy drawn from VDDL between two instants of the receiver run, in J."""
+        for time, energy in self.spans:
+            if time[0] <= start <= stop <= time[-1]:
+                return float(np.interp(stop, time, energy) - np.interp(start, time, energy))
+        raise MeasureError(f"{us(start)} to {us(stop)} was not replayed")
+
+
+def replay(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
+    """Replay the recorded inputs into the gate netlist and meter its VDDL.
+
+    Quiet gaps are cut short, each charged at the leakage of its own quiet
+    window, and a window that starts after an event is reached through a
+    wake-up preamble whose energy is not charged.
+    """
+    if not vlogic > 0:
+        raise MeasureError(f"logic supply of {vlogic} V")
+    drives, start, usual = input_drives(data, vlogic)
+    segments, length = plan(data, windows, drives, vlogic)
+    for path in (header, netlist, gates):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path} not found")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    played, initial = stimulus(segments, drives, start, usual)
+    stop = length + SETTLE + QUIET
+    write_deck(folder / "replay.sp", header, netlist, gates, played, initial, vlogic, stop)
+    seconds, log = run_ngspice(folder, timeout)
+
+    # replayed waveforms
+    result = read_raw(folder / "replay.raw")
+    for name in ["time", "qdl"] + list(OUTPUTS):
+        if name not in result:
+            raise MeasureError(f"replay vector {name} missing")
+    time = result["time"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"replay ended at {us(time[-1])} of {us(stop)}")
+    drawn = 1e-12 * vlogic * result["qdl"]
+
+    def drawn_between(first, last):
+        return float(np.interp(last, time, drawn) - np.interp(first, time, drawn))
+
+    # energy on the receiver's time, each cut charged at its own leakage
+    quiet_energy = drawn_between(stop - QUIET, stop)
+    quiet_time = QUIET
+    spans = []
+    for segment in segments:
+        receiver, energy = [], []
+        carried = -float(np.interp(segment.replay_start, time, drawn))
+        for index, (a, b, offset) in enumerate(segment.kept):
+            inside = (time > offset) & (time < offset + b - a)
+            instants = np.concatenate(([offset], time[inside], [offset + b - a]))
+            receiver.append(instants - offset + a)
+            energy.append(np.interp(instants, time, drawn) + carried)
+            if index < len(segment.cuts):
+                cut_start, cut_stop = segment.cuts[index]
+                leaked = drawn_between(offset + b - a - QUIET, offset + b - a)
+                quiet_energy += leaked
+                quiet_time += QUIET
+                carried += leaked / QUIET * (cut_stop - cut_start)
+        spans.append((np.concatenate(receiver), np.concatenate(energy)))
+
+    # replayed outputs against the co-simulated ones
+    worst = 0.0
+    outputs = {port: [] for port in OUTPUTS}
+    for segment in segments:
+        first = segment.replay_start
+        levels = {port: bool(np.interp(first, time, result[port]) > 0.5 * vlogic)
+                  for port in OUTPUTS}
+        expected = output_levels(data, vlogic, segment.anchor)
+        wrong = sorted(port for port in OUTPUTS if levels[port] != expected[port])
+        if wrong:
+            raise MeasureError(f"replay from {us(segment.anchor)} starts with "
+                               f"{', '.join(wrong)} unlike the co-simulated run")
+        span = (time >= first) & (time <= segment.replay_stop())
+        replayed = {}
+        for port in OUTPUTS:
+            found = edges(time[span], result[port][span], 0.5 * vlogic)
+            mapped = segment.to_receiver([e.time for e in found])
+            replayed[port] = [Edge(float(t), e.rising) for t, e in zip(mapped, found)]
+            outputs[port] += replayed[port]
+        recorded = output_edges(data, vlogic, segment.anchor, segment.stop)
+        worst = max(worst, compare_edges(recorded, replayed))
+
+    return Replay(spans, segments, outputs, quiet_energy / quiet_time, seconds, worst,
+                  usage(log, "Accepted timepoints"), usage(log, "Rejected timepoints"))
+
+
+# ---------------------------------------------------------------- measured events
+
+class EventEnergy:
+    """Logic energy over a run of events, each taken from the replay of its kind.
+
+    An event that was not replayed follows its stand-in edge by edge. Its
+    quiet gaps differ in length from the stand-in's, and the difference is
+    charged at the replay's leakage, so the stand-in's resonance and delivery
+    energy keep their places on the event's own time.
+    """
+
+    def __init__(self, replayed, groups, drives):
+        self.replayed = replayed
+        self.groups = groups
+        self.stand_in = {window: first for first, members in groups for window in members}
+        self.windows = sorted(self.stand_in)
+        instants = sorted(d.time for found in drives.values() for d in found)
+        self.knots = {}
+        for window in set(self.windows) | {first for first, _ in groups}:
+            start, stop = window
+            self.knots[window] = np.array([start] + [t for t in instants if start < t < stop]
+                                          + [stop])
+        for window, first in self.stand_in.items():
+            if len(self.knots[window]) != len(self.knots[first]):
+                raise MeasureError(f"event from {us(window[0])} has "
+                                   f"{len(self.knots[window]) - 2} input edges, its stand-in "
+                                   f"from {us(first[0])} has {len(self.knots[first]) - 2}")
+        self.before = np.concatenate(([0.0], np.cumsum([self.within(w, w[1])
+                                                         for w in self.windows])))
+
+    def within(self, window, instant):
+        first = self.stand_in[window]
+        if first == window:
+            return self.replayed.energy(window[0], instant)
+        own, stand_in = self.knots[window], self.knots[first]
+        leakage = self.replayed.leakage
+
+        def drawn(at):
+            return self.replayed.energy(first[0], at)
+
+        index = min(max(int(np.searchsorted(own, instant, side="right")) - 1, 0), len(own) - 2)
+        gaps = np.diff(own) - np.diff(stand_in)
+        offset = leakage * float(np.sum(gaps[:index]))
+        a, b = own[index], own[index + 1]
+        a_in, b_in = stand_in[index], stand_in[index + 1]
+        length, length_in = b - a, b_in - a_in
+        half = 0.5 * min(length, length_in)
+        delta = instant - a
+        if delta <= half:
+            value = drawn(a_in + delta)
+        elif delta >= length - half:
+            value = drawn(b_in - (length - delta)) + leakage * (length - length_in)
+        else:
+            low = drawn(a_in + half)
+            high = drawn(b_in - half) + leakage * (length - length_in)
+            value = low + (high - low) * (delta - half) / (length - 2 * half)
+        return value + offset
+
+    def at(self, instant):
+        for index, (start, stop) in enumerate(self.windows):
+            if start <= instant <= stop:
+                return index, self.before[index] + self.within((start, stop), instant)
+        raise MeasureError(f"{us(instant)} is in no measured event")
+
+    def energy(self, start, stop):
+        """Energy drawn from VDDL between two instants of the receiver run, in J."""
+        first, begin = self.at(start)
+        last, end = self.at(stop)
+        for index in range(first, last):
+            if self.windows[index + 1][0] - self.windows[index][1] > 1e-15:
+                raise MeasureError(f"{us(start)} to {us(stop)} spans a gap between events")
+        return end - begin
+
+
+def replay_events(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
+    """Replay one window of each kind among windows, and stand it in for the rest."""
+    drives, _, _ = input_drives(data, vlogic)
+    groups = event_groups(data, windows, vlogic)
+    replayed = replay(data, [first for first, _ in groups], header, netlist, gates, folder,
+                      vlogic, timeout)
+    return EventEnergy(replayed, groups, drives)
+
+
+# ---------------------------------------------------------------- command line
+
+def main():
+    parser = argparse.ArgumentParser(description="Logic energy of the measured events of "
+                                     "a receiver run, from one replayed event of each kind.")
+    parser.add_argument("raw")
+    parser.add_argument("header")
+    parser.add_argument("netlist")
+    parser.add_argument("gates")
+    parser.add_argument("folder")
+    parser.add_argument("--vlogic", type=float, required=True)
+    parser.add_argument("--events", type=int, required=True, help="measured events")
+    options = parser.parse_args()
+    try:
+        data = read_raw(options.raw)
+        measured = event_windows(data, options.vlogic)[1:options.events + 1]
+        if len(measured) < options.events:
+            raise MeasureError(f"{len(measured)} measured events in the run")
+        logic = replay_events(data, measured, options.header, options.netlist, options.gates,
+                              options.folder, options.vlogic)
+        energy = logic.energy(measured[0][0], measured[-1][1])
+        crossings = sum(edge_counts(data, window, options.vlogic)[("zc", True)]
+                        for window in measured)
+        if crossings == 0:
+            raise MeasureError("no zc rise in the measured events")
+    except MeasureError as error:
+        print(f"replay: {error}", file=sys.stderr)
+        return 1
+    result = logic.replayed
+    print(f"logic_energy_pj = {1e12 * energy:.6g}")
+    print(f"event_energy_pj = {1e12 * energy / options.events:.6g}")
+    print(f"crossing_energy_pj = {1e12 * energy / crossings:.6g}")
+    print(f"replayed_events = {len(logic.groups)}")
+    print(f"leakage_nw = {1e9 * result.leakage:.6g}")
+    print(f"worst_edge_ns = {1e9 * result.worst_edge:.6g}")
+    print(f"replay_s = {result.seconds:.3g}")
+    print(f"replay_points = {result.points}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
