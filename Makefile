@@ -12,7 +12,7 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all setup netlists junctions metered cycle rows test clean
+.PHONY: all setup netlists junctions metered cycle test clean
 
 all: netlists seq junctions metered
 
@@ -26,9 +26,9 @@ metered: $(BUILD)/bench/cliresa_metered.spice $(BUILD)/bench/diodes.ngs
 # the EDA tools and the PDK come with the machine image; a missing one fails
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -q >/dev/null
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make rsync patch >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make rsync patch g++ >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in ngspice xschem yosys iverilog signoff; do \
+	@for tool in ngspice xschem yosys iverilog verilator g++ make signoff; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "setup: sky130A is not under PDK_ROOT" >&2; exit 1; }
@@ -59,22 +59,13 @@ $(BUILD)/bench/cliresa_metered.spice: spice/cliresa.spice scripts/metered_top.py
 	$(PYTHON) scripts/metered_top.py $< $@ --saves $(BUILD)/bench/meters.inc
 
 # ---------------------------------------------------------------- runs
-# the CI configuration stops receiver runs after 3 minutes; this one lifts
-# the cap to an hour for the full-length runs outside CI
-FULL := $(BUILD)/cliresa_full.toml
-
-$(FULL): signoff/cliresa.toml
-	@mkdir -p $(dir $@)
-	printf 'include  = "signoff/cliresa.toml"\npatience = 20\n' > $@
-
-cycle: all $(FULL)
-	signoff sim $(FULL) cycle --corner tt --samples 0 \
+cycle: all
+	signoff sim signoff/cliresa.toml cycle --corner tt --samples 0 \
 	  --at pin_uw=2.8 --at nreso=4 --at events=3
 
-rows: all $(FULL)
-	signoff run $(FULL)
-
-test: all seq-smoke
+# the smoke test runs on the RTL that the receiver benches co-simulate and on
+# the gate netlist that the replay simulates, so both views agree
+test: all seq-smoke seq-smoke-gates
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -28,7 +28,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|cannot open|failed t
 
 # A receiver run must end well inside the bench's own limit, so a stuck solver
 # is reported as such.
-TIMEOUT = 1500
+TIMEOUT = 1400
 
 
 def setting(name, convert=float):
@@ -95,6 +95,7 @@ def run(folder):
 
     seconds, amplitude, log = simulate(folder, receiver_deck(header, netlist), "cycle.raw")
     data = measure.read_raw(folder / "cycle.raw")
+    data[logic_replay.EVENTS] = logic_replay.read_events(folder / "cycle.vcd", "xdut.xseq.")
     figures = {"amplitude_mv": amplitude, "transient_s": seconds,
                "transient_points": usage(log, "Accepted timepoints"),
                "transient_rejected": usage(log, "Rejected timepoints")}
@@ -121,9 +122,11 @@ def run(folder):
 
 
 def main():
+    began = clock.monotonic()
     try:
         folder = setting("dir", Path)
         figures, junction = run(folder)
+        figures["run_s"] = clock.monotonic() - began
     except (measure.MeasureError, monitor.MonitorError) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1

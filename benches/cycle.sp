@@ -119,5 +119,6 @@ stop when v(events_stop) > 0.5
 tran 50n $&tstop_c 0 500n
 rusage all
 write cycle.raw
+eprvcd xdut.xseq.d_ready xdut.xseq.d_chg xdut.xseq.d_open xdut.xseq.d_stop xdut.xseq.d_boost xdut.xseq.d_clk_det > cycle.vcd
 .endc
 .end

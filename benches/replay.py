@@ -68,6 +68,9 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
              "set num_threads=1")
 
 Edge = namedtuple("Edge", "time rising")
+
+# key of the co-simulated outputs' events in a run's data, from read_events
+EVENTS = "events"
 Drive = namedtuple("Drive", "time rising transition")
 
 
@@ -242,6 +245,12 @@ def input_drives(data, vlogic):
 
 
 def output_edges(data, vlogic, start, stop):
+    """Edges of the co-simulated outputs, from the logic's own events where
+    the run recorded them, since the saved voltages place an edge only
+    within the receiver's time step."""
+    if EVENTS in data:
+        return {port: [e for e in data[EVENTS][port][1] if start <= e.time <= stop]
+                for port in OUTPUTS}
     time = recorded_time(data)
     found = {}
     for port, name in OUTPUTS.items():
@@ -251,9 +260,63 @@ def output_edges(data, vlogic, start, stop):
 
 
 def output_levels(data, vlogic, instant):
+    if EVENTS in data:
+        levels = {}
+        for port in OUTPUTS:
+            initial, found = data[EVENTS][port]
+            before = [e for e in found if e.time <= instant]
+            levels[port] = before[-1].rising if before else initial
+        return levels
     time = recorded_time(data)
     return {port: bool(np.interp(instant, time, logic_vector(data, name, vlogic)) > 0.5 * vlogic)
             for port, name in OUTPUTS.items()}
+
+
+# ---------------------------------------------------------------- logic events
+
+def read_events(path, prefix):
+    """Output events of the co-simulated sequencer from ngspice's VCD dump.
+
+    Returns {port: (initial level, [Edge])} for every output, where the
+    digital node of a port is prefix + "d_" + port.
+    """
+    codes, values, events = {}, {}, {}
+    now = None
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    scale = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "$timescale":
+            scale = {"1 ps": 1e-12, "1 ns": 1e-9, "1 fs": 1e-15}.get(" ".join(words[1:3]))
+        elif words[0] == "$var" and len(words) >= 5:
+            codes[words[3]] = words[4]
+        elif words[0].startswith("#"):
+            try:
+                now = int(words[0][1:])
+            except ValueError as error:
+                raise MeasureError(f"{path}: garbled time {words[0]}") from error
+        elif words[0][0] in "01xzXZ" and len(words) == 1 and words[0][1:] in codes:
+            name, level = codes[words[0][1:]], words[0][0]
+            if level not in "01":
+                raise MeasureError(f"{path}: {name} is {level}")
+            if now is None or (now == 0 and name not in values):
+                values[name] = level == "1"
+            else:
+                events.setdefault(name, []).append(Edge(now * scale, level == "1"))
+    if scale is None:
+        raise MeasureError(f"{path}: no timescale")
+    found = {}
+    for port in OUTPUTS:
+        name = f"{prefix}d_{port}"
+        if name not in values:
+            raise MeasureError(f"{path}: no initial value of {name}")
+        found[port] = (values[name], events.get(name, []))
+    return found
 
 
 def levels_at(drives, start, instant):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_junctions.py : junction listing of the forward-bias monitor
+# test_junctions.py : junction listing, saved nodes and junction table
 # ----------------------------------------------------------------------------
 
 import subprocess
@@ -11,6 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import junctions  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import junction_monitor  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "junction_cells.spice"
 
@@ -38,22 +41,52 @@ def test_every_junction_kind_is_listed():
     assert ("xdut.mid", "0") not in found
 
 
-def test_monitor_deck(tmp_path):
+def run_script(tmp_path, *extra):
     output = tmp_path / "junctions.inc"
+    table = tmp_path / "junctions.tsv"
     subprocess.run([sys.executable, ROOT / "scripts" / "junctions.py", "--output", output,
-                    CASE], check=True)
-    text = output.read_text()
-    assert "v(vc)-v(xdut.x1.n1)" in text
-    assert ".save v(vfwd)" in text
+                    "--table", table, *extra, CASE], check=True)
+    return output.read_text(), table
+
+
+def test_table_gives_owner_of_each_junction(tmp_path):
+    _, table = run_script(tmp_path)
+    listed = junction_monitor.read_table(table)
+    owners = {(j.anode, j.cathode, j.instance) for j in listed}
+    assert ("vc", "xdut.x1.n1", "xdut.x1.xm3") in owners
+    assert ("vc", "xdut.x2.n1", "xdut.x2.xm3") in owners
+    assert ("vc", "vbat", "xdut.x1.xd1") in owners
+    # the well diode of each PMOS is its own row
+    assert ("0", "vbat", "xdut.x1.xm2") in owners
+    assert ("0", "vbat", "xdut.x2.xm2") in owners
+    assert len(owners) == len(listed)
+    assert {(a, k) for a, k, _ in owners} == {(a, k) for a, k in pairs() if a != k}
+
+
+def test_include_saves_every_table_node(tmp_path):
+    text, table = run_script(tmp_path)
+    saved = {line[len(".save v("):-1] for line in text.splitlines()
+             if line.startswith(".save v(")}
+    nodes = {n for j in junction_monitor.read_table(table) for n in (j.anode, j.cathode)}
+    assert saved == nodes - {"0"}
+    assert "*   vc -> xdut.x1.n1   (xdut.x1.xm3)" in text
+    assert not any(line.lower().startswith("b") for line in text.splitlines())
+
+
+def test_table_is_required(tmp_path):
+    with pytest.raises(SystemExit):
+        junctions.main(["--output", str(tmp_path / "x"), str(CASE)])
 
 
 def test_missing_top_fails(tmp_path):
     with pytest.raises(SystemExit):
-        junctions.main(["--top", "absent_top", "--output", str(tmp_path / "x"), str(CASE)])
+        junctions.main(["--top", "absent_top", "--output", str(tmp_path / "x"),
+                        "--table", str(tmp_path / "t"), str(CASE)])
 
 
 def test_port_count_mismatch_fails(tmp_path):
     broken = tmp_path / "broken.spice"
     broken.write_text(CASE.read_text().replace("x2 mid OUT VBAT VSS VC leaf", "x2 mid OUT VBAT VSS leaf"))
     with pytest.raises(SystemExit):
-        junctions.main(["--output", str(tmp_path / "x"), str(broken)])
+        junctions.main(["--output", str(tmp_path / "x"), "--table", str(tmp_path / "t"),
+                        str(broken)])

@@ -19,6 +19,7 @@ STEP = 0.05e-9
 RAMP = 0.5e-9
 US = 1e-6
 NS = 1e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ---------------------------------------------------------------- synthetic records
@@ -389,3 +390,38 @@ def test_small_replay_on_transistors(tmp_path):
     recorded = rp.output_edges(record(STOP, late), VLOGIC, WINDOW[0], WINDOW[1])
     with pytest.raises(MeasureError, match=r"open: edge at 8\.0100 us replayed -"):
         rp.compare_edges(recorded, result.outputs)
+
+
+# ---------------------------------------------------------------- logic events
+
+def test_events_read_with_their_times():
+    events = rp.read_events(CASES / "cosim_outputs_vcd.txt", "x.")
+    initial, ready = events["ready"]
+    assert initial is False
+    assert ready == [rp.Edge(pytest.approx(19.5003 * US), True)]
+    assert [e.rising for e in events["chg"][1]] == [True, False]
+    assert events["chg"][1][1].time == pytest.approx(85.5141 * US)
+    assert events["stop"][1] == []
+
+
+def test_events_give_output_edges_and_levels():
+    data = {rp.EVENTS: rp.read_events(CASES / "cosim_outputs_vcd.txt", "x.")}
+    found = rp.output_edges(data, 1.8, 80 * US, 90 * US)
+    assert [e.time for e in found["boost"]] == [pytest.approx(85.3773 * US)]
+    assert found["ready"] == []
+    levels = rp.output_levels(data, 1.8, 70 * US)
+    assert levels["boost"] and levels["ready"] and not levels["chg"]
+
+
+def test_events_missing_an_output_fail(tmp_path):
+    text = (CASES / "cosim_outputs_vcd.txt").read_text().replace("x.d_boost", "x.d_other")
+    (tmp_path / "a.vcd").write_text(text)
+    with pytest.raises(MeasureError, match="x.d_boost"):
+        rp.read_events(tmp_path / "a.vcd", "x.")
+
+
+def test_events_with_an_unknown_level_fail(tmp_path):
+    text = (CASES / "cosim_outputs_vcd.txt").read_text().replace("#19500300\n1!", "#19500300\nx!")
+    (tmp_path / "a.vcd").write_text(text)
+    with pytest.raises(MeasureError, match="x.d_ready is x"):
+        rp.read_events(tmp_path / "a.vcd", "x.")

@@ -40,8 +40,18 @@ Systems", ISSCC 2017, paper 21.5.
 
 The analog leaf cells are xschem schematics in `xschem/`, the top level is
 `spice/cliresa.spice`, and the sequencer is `rtl/cliresa_seq.sv`,
-synthesised by Yosys onto sky130_fd_sc_hd and simulated in ngspice as the
-kit's transistor-level cells.
+synthesised by Yosys onto sky130_fd_sc_hd.
+
+The sequencer has two simulation views. In the receiver runs (`cycle`,
+`wakeup`, `standby`) its RTL runs in Verilator inside an ngspice d_cosim
+instance, with kit inverters loading its inputs and kit buffers driving its
+outputs, all on transistors. After each `cycle` transient the recorded
+logic inputs are replayed into the gate netlist on transistors (the kit's
+extracted cells), whose VDDL energy is charged to the receiver. The replay
+must reproduce every output edge of the co-simulated run within 5 ns, or the
+run fails as unmeasurable. `vddl_return` keeps the gate netlist on
+transistors, because it tests the flip-flops' power-up states. Both views
+pass the same sequencer smoke test.
 
 ## 2. Results
 
