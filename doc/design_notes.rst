@@ -235,3 +235,32 @@ the fix now in the design or the benches.
    50 and 100 ns of maximum step, 122.90 mV at 200 ns and 122.39 mV at
    500 ns. The cycle deck uses 500 ns, 0.5 % low on the ring-up, because
    the run budget has no room for the extra time points.
+
+4.13 Detector edges stepped over
+   The solver took the ZCD's output edges in single steps of up to the
+   500 ns maximum step, even with ``chgtol`` at 1e-15 or 1e-16, so the
+   co-simulated logic saw the decisive crossing up to 500 ns late. At
+   75 mV/us that is up to 37 mV of V_err that comes from the solver. From
+   18 us after BOOST rises until CHG rises, the cycle deck drives a dummy
+   node (a 2 MHz sine on 1 nF, outside the macro) whose truncation error
+   holds the step near 35 ns over the decisive crossing. In the tt run the
+   decisive zc edges of the events that the boost preceded were then taken
+   in 34 and 49 ns steps.
+
+4.14 Replay compared with saved voltages
+   The first replay compared its output edges with the co-simulated outputs
+   as saved voltages. Those place an edge only within the receiver's time
+   step, so BOOST's rise, taken in steps of 200 to 500 ns, was reported up
+   to 157 ns away and the run failed as unmeasurable. The cycle deck now
+   dumps the co-simulated outputs' own events (ngspice ``eprvcd``) and the
+   replay is compared with those.
+
+4.15 Replay on zero-delay logic and gates
+   The co-simulated RTL has no delay between its inputs, and the gate
+   netlist has. Where CHG fell as CLK rose, the gate netlist's AND gate left
+   a 3 ns runt on clk_det that the RTL did not. Pulses narrower than the
+   5 ns tolerance are left out of the comparison on both sides. The runs
+   that the first full sign-off voided for a BOOST edge set one crossing
+   early in the gate netlist, with zc's 2.7 ns edges clocking eight
+   flip-flops, are recorded as replay mismatches. They are left to the
+   sequencer's own bench.
