@@ -54,6 +54,7 @@ MIN_CUT     = 1e-6
 MAX_STEP    = 1e-6
 TIME_STEP   = 1e-9
 ANCHOR_WAIT = 0.5e-6
+SETTLE_MARKS = (0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9, 32e-9)
 SWING       = 0.8
 LOGIC_RANGE = (-0.25, 1.25)
 
@@ -62,6 +63,7 @@ PREAMBLE_RESET   = 0.2e-6
 PREAMBLE_LEVELS  = 0.3e-6
 PREAMBLE_RELEASE = 0.4e-6
 PREAMBLE_ZC      = (0.6e-6, 0.8e-6, 1.0e-6, 1.2e-6)
+PREAMBLE_CLEAR   = (1.35e-6, 1.45e-6)
 PREAMBLE_LENGTH  = 1.7e-6
 
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
@@ -490,8 +492,10 @@ def stimulus(segments, drives, start, usual):
 def preamble(played, level, target, origin, usual):
     """Reset, then wake the gate netlist with two zc rises, ending at target levels.
 
-    PD and its acknowledge release together, and the count starts at zero
-    because READY is still low at the second rise.
+    PD and its acknowledge release together. A done pulse then clears the
+    count as an event does, because at the second rise READY rises with the
+    count's own clock, and a count flip-flop that the slow zc edge clocks
+    late can take READY's new level.
     """
     def edge(port, offset, rising):
         played[port].append(Drive(origin + offset, rising, usual[port]))
@@ -509,17 +513,34 @@ def preamble(played, level, target, origin, usual):
     pulses = PREAMBLE_ZC if not target["zc"] else PREAMBLE_ZC[:3]
     for index, offset in enumerate(pulses):
         edge("zc", offset, index % 2 == 0)
+    if not target["done"]:
+        edge("done", PREAMBLE_CLEAR[0], True)
+        edge("done", PREAMBLE_CLEAR[1], False)
     return dict(target)
 
 
 def pwl(played, initial, vlogic):
-    """PWL corners, each edge a ramp of its transition centred on its time."""
+    """PWL corners, each edge a ramp of its transition centred on its time.
+
+    Flat corners follow each ramp at 0.5 to 32 ns, time points that the
+    solver must take. With longer steps across the gates' own edges a
+    flip-flop of the gate netlist once settled in the wrong state, and the
+    outputs were placed only to within the step.
+    """
+    drives = sorted(played)
     points = [(0.0, vlogic if initial else 0.0)]
-    for drive in sorted(played):
+    for index, drive in enumerate(drives):
         ramp = drive.transition / SWING
         begin = max(drive.time - 0.5 * ramp, points[-1][0] + 1e-12)
+        level = vlogic if drive.rising else 0.0
         points.append((begin, points[-1][1]))
-        points.append((begin + ramp, vlogic if drive.rising else 0.0))
+        points.append((begin + ramp, level))
+        following = drives[index + 1] if index + 1 < len(drives) else None
+        limit = (following.time - following.transition / SWING if following
+                 else float("inf"))
+        for mark in SETTLE_MARKS:
+            if begin + ramp + mark < limit - 1e-12:
+                points.append((begin + ramp + mark, level))
     return points
 
 
