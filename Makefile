@@ -18,7 +18,7 @@ all: netlists seq junctions metered
 
 netlists: $(NETLISTS)
 
-junctions: $(BUILD)/bench/junctions.inc
+junctions: $(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv
 
 metered: $(BUILD)/bench/cliresa_metered.spice $(BUILD)/bench/diodes.ngs
 
@@ -43,10 +43,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # ---------------------------------------------------------------- bench support
-$(BUILD)/bench/junctions.inc: spice/cliresa.spice $(NETLISTS) scripts/junctions.py
+$(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv &: spice/cliresa.spice $(NETLISTS) scripts/junctions.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) scripts/junctions.py --output $@ --table $(BUILD)/bench/junctions.tsv \
-	  spice/cliresa.spice $(NETLISTS)
+	$(PYTHON) scripts/junctions.py --output $(BUILD)/bench/junctions.inc \
+	  --table $(BUILD)/bench/junctions.tsv spice/cliresa.spice $(NETLISTS)
 
 $(BUILD)/bench/diodes.ngs: spice/cliresa.spice $(NETLISTS) scripts/kit_diodes.py scripts/junctions.py
 	@mkdir -p $(dir $@)

@@ -54,7 +54,6 @@ MIN_CUT     = 1e-6
 MAX_STEP    = 1e-6
 TIME_STEP   = 1e-9
 ANCHOR_WAIT = 0.5e-6
-SETTLE_MARKS = (0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9, 32e-9)
 SWING       = 0.8
 LOGIC_RANGE = (-0.25, 1.25)
 
@@ -493,9 +492,8 @@ def preamble(played, level, target, origin, usual):
     """Reset, then wake the gate netlist with two zc rises, ending at target levels.
 
     PD and its acknowledge release together. A done pulse then clears the
-    count as an event does, because at the second rise READY rises with the
-    count's own clock, and a count flip-flop that the slow zc edge clocks
-    late can take READY's new level.
+    count, open and boost as the event before the window did, so the window
+    starts from the state that the co-simulated logic had.
     """
     def edge(port, offset, rising):
         played[port].append(Drive(origin + offset, rising, usual[port]))
@@ -520,27 +518,13 @@ def preamble(played, level, target, origin, usual):
 
 
 def pwl(played, initial, vlogic):
-    """PWL corners, each edge a ramp of its transition centred on its time.
-
-    Flat corners follow each ramp at 0.5 to 32 ns, time points that the
-    solver must take. With longer steps across the gates' own edges a
-    flip-flop of the gate netlist once settled in the wrong state, and the
-    outputs were placed only to within the step.
-    """
-    drives = sorted(played)
+    """PWL corners, each edge a ramp of its transition centred on its time."""
     points = [(0.0, vlogic if initial else 0.0)]
-    for index, drive in enumerate(drives):
+    for drive in sorted(played):
         ramp = drive.transition / SWING
         begin = max(drive.time - 0.5 * ramp, points[-1][0] + 1e-12)
-        level = vlogic if drive.rising else 0.0
         points.append((begin, points[-1][1]))
-        points.append((begin + ramp, level))
-        following = drives[index + 1] if index + 1 < len(drives) else None
-        limit = (following.time - following.transition / SWING if following
-                 else float("inf"))
-        for mark in SETTLE_MARKS:
-            if begin + ramp + mark < limit - 1e-12:
-                points.append((begin + ramp + mark, level))
+        points.append((begin + ramp, vlogic if drive.rising else 0.0))
     return points
 
 
@@ -573,6 +557,10 @@ def write_deck(path, header, netlist, gates, played, initial, vlogic, stop):
         "* the output loads draw from their own rail, so vvddl meters the gates alone",
         f"vvddl  vddl   0 {vlogic:.6g}",
         f"vloads vloads 0 {vlogic:.6g}",
+        "",
+        "* The gate netlist's flip-flops changed state at a clock's falling edge at",
+        "* the default reltol of 1e-3, and held it at 1e-4.",
+        ".option reltol=1e-4",
         "",
         "* ---------------------------------------------------------------- VDDL charge",
         "* in pC, a current into 1 F integrated on the simulator's own steps,",

@@ -1,76 +1,122 @@
 * vddl_return.sp : Cliresa logic rail returning with PD low and the field on
 
 * ---------------------------------------------------------------- parameters
-.param pin_uw = 2.8  nreso = 4  zbias = 2
-.param fsrc   = 50k
-.param lcoil  = 7.2m
-.param rcoil  = {6.283185307*fsrc*lcoil/20}
-.param tramp  = 30u
-.param tstop  = {tramp + 200u}
-.csparam pin_uw_c = {pin_uw}
-.csparam fsrc_c   = {fsrc}
-.csparam tstop_c  = {tstop}
-.csparam tramp_c  = {tramp}
-.csparam vlogic_c = {vlogic}
+* state (0 or 1) comes from the row and sets every flip-flop at power-up.
+* N_RESO 15 keeps the first event beyond the end of the run, so every SW1
+* opening in the run comes from the power-up. The run ends 60 us after VDDL
+* is back, about 20 us after READY, because at the tolerance that holds the
+* flip-flops' state it costs about 5 minutes for every 50 us.
+.param pin_uw = 2.8  nreso = 15  zbias = 2
+.param tboost = 20u
+.param tramp  = 40u
+.param tstop  = {tramp + 10u + 60u}
+.param vstore = 0.5
+
+* ---------------------------------------------------------------- solver
+* At the default tolerances, and still at trtol 1 with chgtol 1e-17, a
+* flip-flop of the gate netlist changes state with its clock and inputs
+* steady, its master latch flipping within one solver step while the ZCD
+* switches. The tighter reltol holds every state, and the post script fails
+* the run when a flip-flop output rises without a clock edge.
+.option trtol=1 chgtol=1e-17 reltol=1e-4
 
 .include $ROOT/spice/cliresa.spice
 .include $ROOT/build/seq/cliresa_seq.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/bench/junctions.inc
 
-* ---------------------------------------------------------------- supplies
-* VDDL is absent at first and ramps up in 10 us; the logic pins follow it, so
-* PD reads low as an unprogrammed controller pin would
-vbattery bsrc 0 {vdd}
-rbattery bsrc vbat 100
-cbattery vbat 0 100n
-vvddl    vddl 0 pwl(0 0 {tramp} 0 {tramp+10u} {vlogic})
+* ---------------------------------------------------------------- logic rail
+* VDDL is absent at first and ramps up in 10 us, and the logic pins follow it
+vvddl vddl 0 pwl(0 0 {tramp} 0 {tramp+10u} {vlogic})
 
-* ---------------------------------------------------------------- coil and tank
-vsrc  src 0 dc 0 ac 1 sin(0 30m {fsrc})
-rcpl  src port 10
-vcoil port coil_a 0
-lcoil coil_a coil_b {lcoil}
-rcoil coil_b vsw {rcoil}
-cpsw  vsw 0 1p
-cpc   vc 0 1p
-crx   vc 0 1.4n
+* ---------------------------------------------------------------- battery, coil and tank
+.include $ROOT/benches/receiver.inc
+
+.csparam pin_uw_c = {pin_uw}
+.csparam fsrc_c   = {fsrc}
+.csparam tboost_c = {tboost}
+.csparam tstop_c  = {tstop}
 
 * ---------------------------------------------------------------- logic pins
-rpd  pd 0 1k
-rn0  nreso0 0 1k
-rn1  nreso1 0 1k
-rn2  nreso2 vddl 1k
-rn3  nreso3 0 1k
-rz0  zbias0 0 1k
-rz1  zbias1 vddl 1k
+* PD reads low, as an unprogrammed controller pin would; CLK idles low
+rpd  pd  0 1k
 rclk clk 0 1k
 
-xdut vbat vddl 0 vsw vc clk pd nreso0 nreso1 nreso2 nreso3 zbias0 zbias1
+* ---------------------------------------------------------------- receiver
+xdut vbat_pin vddl 0 vsw vc clk pd nreso0 nreso1 nreso2 nreso3 zbias0 zbias1
 +    ready chg cliresa
 cready ready 0 5f
 cchg   chg 0 5f
 
-.save v(vc) v(vsw) v(ready) v(chg) v(xdut.sw1_off_bat)
+* ---------------------------------------------------------------- flip-flop states
+* Each dfrtp_1 (extracted layout) stores its slave in a_1108_47 (Q) and
+* a_1283_21 (Q bar), and its master in a_761_289 (D) and a_543_47 (D bar).
+* The rail is at 0 V when the transient starts, so the state is held as a
+* charge imbalance of vstore, which lasts until the ramp and decides how
+* each latch resolves. The instances are those of the gate netlist, and the
+* post script fails the run when a slave does not start with the imbalance.
+.ic v(xdut.xseq.x71.a_1108_47)={state*vstore} v(xdut.xseq.x71.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x71.a_761_289)={state*vstore} v(xdut.xseq.x71.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x72.a_1108_47)={state*vstore} v(xdut.xseq.x72.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x72.a_761_289)={state*vstore} v(xdut.xseq.x72.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x73.a_1108_47)={state*vstore} v(xdut.xseq.x73.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x73.a_761_289)={state*vstore} v(xdut.xseq.x73.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x74.a_1108_47)={state*vstore} v(xdut.xseq.x74.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x74.a_761_289)={state*vstore} v(xdut.xseq.x74.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x75.a_1108_47)={state*vstore} v(xdut.xseq.x75.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x75.a_761_289)={state*vstore} v(xdut.xseq.x75.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x76.a_1108_47)={state*vstore} v(xdut.xseq.x76.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x76.a_761_289)={state*vstore} v(xdut.xseq.x76.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x77.a_1108_47)={state*vstore} v(xdut.xseq.x77.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x77.a_761_289)={state*vstore} v(xdut.xseq.x77.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x78.a_1108_47)={state*vstore} v(xdut.xseq.x78.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x78.a_761_289)={state*vstore} v(xdut.xseq.x78.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x79.a_1108_47)={state*vstore} v(xdut.xseq.x79.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x79.a_761_289)={state*vstore} v(xdut.xseq.x79.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x80.a_1108_47)={state*vstore} v(xdut.xseq.x80.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x80.a_761_289)={state*vstore} v(xdut.xseq.x80.a_543_47)={(1-state)*vstore}
+.ic v(xdut.xseq.x81.a_1108_47)={state*vstore} v(xdut.xseq.x81.a_1283_21)={(1-state)*vstore}
++   v(xdut.xseq.x81.a_761_289)={state*vstore} v(xdut.xseq.x81.a_543_47)={(1-state)*vstore}
+
+.save v(port) i(vcoil) v(vc) v(vsw) v(vddl) v(ready) v(chg) v(xdut.zc) v(xdut.pd_bat) v(xdut.pd_ack)
+.save v(xdut.open_bat) v(xdut.stop_bat) v(xdut.sw1_off_bat) v(xdut.sw2_on_bat)
+.save v(xdut.open) v(xdut.stop) v(xdut.boost) v(xdut.xseq.woken) v(xdut.xseq.boost_hold)
+.save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3)
+.save v(xdut.xseq.lifted_meta) v(xdut.xseq.lifted_sync)
+.save v(xdut.xseq.x71.a_1108_47) v(xdut.xseq.x71.a_1283_21) v(xdut.xseq.x72.a_1108_47)
++ v(xdut.xseq.x72.a_1283_21) v(xdut.xseq.x73.a_1108_47) v(xdut.xseq.x73.a_1283_21)
++ v(xdut.xseq.x74.a_1108_47) v(xdut.xseq.x74.a_1283_21) v(xdut.xseq.x75.a_1108_47)
++ v(xdut.xseq.x75.a_1283_21) v(xdut.xseq.x76.a_1108_47) v(xdut.xseq.x76.a_1283_21)
++ v(xdut.xseq.x77.a_1108_47) v(xdut.xseq.x77.a_1283_21) v(xdut.xseq.x78.a_1108_47)
++ v(xdut.xseq.x78.a_1283_21) v(xdut.xseq.x79.a_1108_47) v(xdut.xseq.x79.a_1283_21)
++ v(xdut.xseq.x80.a_1108_47) v(xdut.xseq.x80.a_1283_21) v(xdut.xseq.x81.a_1108_47)
++ v(xdut.xseq.x81.a_1283_21)
 
 .control
+* the kit diodes' near-zero series resistance leaves the matrix ill-conditioned
+source $ROOT/build/bench/diodes.ngs
+
+* ---------------------------------------------------------------- P_IN calibration
+* VDDL is absent in the operating point, so PD_BAT is high and SW1 closed
 ac lin 1 $&fsrc_c $&fsrc_c
 let pin_unit = 0.5*real(v(port)*conj(i(vcoil)))
 let amplitude = sqrt(pin_uw_c*1e-6/pin_unit)
-alter @vsrc[sin] = [ 0 $&amplitude $&fsrc_c ]
+set amplitude = "$&amplitude"
 
+* ---------------------------------------------------------------- VDDL return
+* The tank rings up at four times the calibrated amplitude until tboost, a
+* zero of the source, and then runs at the calibrated amplitude. With the
+* receiver's loaded time constant of about 65 us that puts it within about
+* 10% of its steady swing when VDDL ramps, instead of after 200 us of
+* ring-up. The post script prints the swing that VDDL meets.
+let boosted = 4*amplitude
+alter @vsrc[sin] = [ 0 $&boosted $&fsrc_c ]
+stop when time > $&tboost_c
 tran 50n $&tstop_c 0 200n
-meas tran vfwd_peak max v(vfwd)
-let vfwd_mv = vfwd_peak*1000
-echo "vfwd_mv = $&vfwd_mv"
-
-* SW1 must stay closed until the sequencer has woken and counted N_RESO
-* crossings; an opening before READY is a start from a random state
-let half = 0.5*vlogic_c
-meas tran tready when v(ready)=$&half rise=1
-meas tran topen when v(xdut.sw1_off_bat)=1.5 rise=1
-let early = topen < tready
-echo "early_opens = $&early"
-let ready_us = (tready - tramp_c)*1e6
-echo "ready_after_vddl_us = $&ready_us"
+delete all
+alter @vsrc[sin] = [ 0 $amplitude $&fsrc_c ]
+resume
+rusage all
+write vddl_return.raw
 .endc
 .end

@@ -149,14 +149,17 @@ the fix now in the design or the benches.
 4.3 Flip-flops losing state in the solver
    With the kit's plain standard-cell netlists and ngspice's default
    truncation tolerance, sequencer flip-flops changed state with their
-   inputs steady, usually after a long step was cut short. The inner stack
-   nodes of those netlists carry no junction or wire charge, and the solver
-   stepped across logic edges in one step. The cells now simulate as the
-   kit's layout, extracted with capacitance. The receiver decks first ran
-   with ``trtol=1`` and ``chgtol=1e-17``, which made a receiver run take 10
-   to 30 minutes on one thread. The receiver runs now co-simulate the
-   sequencer (note 4.7), and only the replay and ``vddl_return`` keep the
-   gate netlist on transistors, at the default tolerances.
+   inputs steady, usually after a long step was cut short. The cells now
+   simulate as the kit's layout, extracted with capacitance. The receiver
+   decks then ran with ``trtol=1`` and ``chgtol=1e-17``, which made a
+   receiver run take 10 to 30 minutes on one thread, and did not cure it
+   beside the analog core: in ``vddl_return`` the ready flip-flop's master
+   latch still flipped within one 0.55 ns step while the ZCD switched, and
+   so it did with Gear, KLU, ``itl4=100`` and ``reltol=1e-4`` alone. With
+   ``trtol=1 chgtol=1e-17 reltol=1e-4`` every state held in six full runs,
+   and ``vddl_return`` keeps that option. The receiver runs now co-simulate
+   the sequencer (note 4.7), and the replay of the gate netlist alone runs
+   at ``reltol=1e-4`` (note 4.15).
 
 4.4 Bench clock source
    The gated clock was first a product of two smooth functions, which left a
@@ -259,8 +262,14 @@ the fix now in the design or the benches.
    The co-simulated RTL has no delay between its inputs, and the gate
    netlist has. Where CHG fell as CLK rose, the gate netlist's AND gate left
    a 3 ns runt on clk_det that the RTL did not. Pulses narrower than the
-   5 ns tolerance are left out of the comparison on both sides. The runs
-   that the first full sign-off voided for a BOOST edge set one crossing
-   early in the gate netlist, with zc's 2.7 ns edges clocking eight
-   flip-flops, are recorded as replay mismatches. They are left to the
-   sequencer's own bench.
+   5 ns tolerance are left out of the comparison on both sides.
+
+4.16 Replay at the default tolerance
+   In the first full sign-off 21 of 30 mismatch samples failed as
+   unmeasurable, most with BOOST set one or two crossings early in the
+   replay. Saving the count showed why: at the default ``reltol`` of 1e-3 a
+   count flip-flop of the gate netlist changed state at a falling edge of
+   zc. At ``reltol=1e-4`` the same window counted one crossing an edge and
+   matched the co-simulated outputs within 0.9 ns. The replay deck sets
+   that option. Flat PWL corners after each input edge, tried first, held
+   the state in one case and not in another.
