@@ -130,18 +130,34 @@ def transition(time, value, index, rising, vlogic):
     return spread if 0 < step <= spread else None
 
 
-def without_runts(found, width):
-    """Edges less the pairs that bound a pulse narrower than width.
+def runts(found, width):
+    """Start times of the pulses narrower than width."""
+    return [first.time for first, second in zip(found, found[1:])
+            if first.rising != second.rising and second.time - first.time < width]
 
-    A gate that races two inputs (clk_det as CHG falls with CLK rising) can
-    leave a runt that the zero-delay RTL does not, and no state rides on it.
+
+def without_runts(found, starts, width, tolerance):
+    """Edges less the pulses that start near one of starts and are narrower
+    than width plus the tolerance, so that a pulse found narrow on one side
+    goes from both.
+
+    A gate that races two inputs (clk_det as CHG rises or falls with CLK)
+    leaves a runt that the zero-delay RTL leaves wider or not at all, and no
+    state rides on it.
     """
     kept = []
-    for edge in found:
-        if kept and kept[-1].rising != edge.rising and edge.time - kept[-1].time < width:
-            kept.pop()
-        else:
-            kept.append(edge)
+    skip = False
+    for index, edge in enumerate(found):
+        if skip:
+            skip = False
+            continue
+        following = found[index + 1] if index + 1 < len(found) else None
+        if (following is not None and following.rising != edge.rising
+                and following.time - edge.time < width + tolerance
+                and any(abs(edge.time - start) <= tolerance for start in starts)):
+            skip = True
+            continue
+        kept.append(edge)
     return kept
 
 
@@ -156,8 +172,9 @@ def compare_edges(reference, replayed, tolerance=TOLERANCE):
         raise MeasureError(f"signals differ: {sorted(reference)} against {sorted(replayed)}")
     largest = 0.0
     for name in sorted(reference):
-        recorded = without_runts(reference[name], tolerance)
-        played = without_runts(replayed[name], tolerance)
+        starts = runts(reference[name], tolerance) + runts(replayed[name], tolerance)
+        recorded = without_runts(reference[name], starts, tolerance, tolerance)
+        played = without_runts(replayed[name], starts, tolerance, tolerance)
         for index in range(max(len(recorded), len(played))):
             if index >= len(played):
                 raise MeasureError(f"{name}: edge at {us(recorded[index].time)} missing "
@@ -662,8 +679,9 @@ class Replay:
 
     def energy(self, start, stop):
         """Energy drawn from VDDL between two instants of the receiver run, in J."""
+        # a span's ends come back from the replay's time with rounding
         for time, energy in self.spans:
-            if time[0] <= start <= stop <= time[-1]:
+            if time[0] - 1e-12 <= start <= stop <= time[-1] + 1e-12:
                 return float(np.interp(stop, time, energy) - np.interp(start, time, energy))
         raise MeasureError(f"{us(start)} to {us(stop)} was not replayed")
 

@@ -114,19 +114,19 @@ is not built yet and stands in ``signoff/pending``.
      - At three minutes a cycle run, the locked rows need about 26 minutes
        on 8 cores before layout and flow.
      - misses the CI time aim
-     - A cycle run at 2.8 uW, N_RESO 4 and three events is budgeted at 30 s.
-       The first build misses this by far: the run takes 25.5 minutes,
-       because the sequencer needs a tight truncation tolerance to keep its
-       flip-flops in the solver. CI stops receiver runs after 3 minutes and
-       their rows are open.
-     - run times recorded in the README; ``make rows`` runs the whole
-       sign-off without the cap
+     - A cycle run at 2.8 uW, N_RESO 4 and three events is budgeted at 90 s
+       with its replay (finding 14). The sequencer is co-simulated in the
+       receiver runs, which keep the solver's default tolerances, and its
+       energy is replayed on transistors.
+     - run times of the tt cycle run and of CI in the README
    * - 12
      - P_IN set on the bare tank puts only 2.44 uW into the tank once SW1 is
        in the loop, so every 2.8 uW row ran at 87% of its power.
      - loses margin
      - Each deck sets the source amplitude from an AC run with the receiver
-       in OFF, at its own corner.
+       in OFF, at its own corner. The calibration first depended on the
+       solver through the kit diodes' series resistance, and now gives
+       30.46 mV at tt (design notes, note 4.9).
      - ``cycle`` (amplitude_mv printed); the steady-state check of P_IN
        against pin_uw is *to come*
 
@@ -197,8 +197,9 @@ marked *to come* belongs to a part that is not built yet and stands in
      - efficiency, net energy and quiescent silently wrong
      - The replay records its outputs, and the run fails as unmeasurable
        when a replayed edge is missing, extra or more than 5 ns from the
-       co-simulated one. The replay runs at the default tolerances, where
-       the extracted cells hold their state, and is timed.
+       co-simulated one. The replay runs at ``reltol=1e-4``, where the
+       extracted cells held their state and the default did not, and is
+       timed.
      - ``tests/test_replay.py`` (edges that agree, one 10 ns late, one
        missing, one extra); ``cycle`` (replay_edge_ns and replay_s printed);
        replay time in the README

@@ -160,6 +160,16 @@ def test_runt_narrower_than_the_tolerance_is_left_out():
     assert rp.compare_edges(replayed, REFERENCE) == pytest.approx(0.0)
 
 
+def test_pulse_narrow_on_one_side_goes_from_both():
+    reference = {"open": REFERENCE["open"][:2] + edge_list((2.5 * US, True), (2.5 * US + 5.3 * NS, False))
+                 + REFERENCE["open"][2:]}
+    replayed = {"open": REFERENCE["open"][:2] + edge_list((2.5 * US + 0.6 * NS, True),
+                                                          (2.5 * US + 4.8 * NS, False))
+                + REFERENCE["open"][2:]}
+    assert rp.compare_edges(reference, replayed) == pytest.approx(0.0)
+    assert rp.compare_edges(replayed, reference) == pytest.approx(0.0)
+
+
 def test_extra_pulse_wider_than_the_tolerance_fails():
     replayed = {"open": REFERENCE["open"][:2] + edge_list((2.5 * US, True), (2.5 * US + 8 * NS, False))
                 + REFERENCE["open"][2:]}

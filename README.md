@@ -85,20 +85,20 @@ and the failures met while building are in `doc/design_notes.rst`.
 
 ## 3. Tools and commands
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3 with
-NumPy and pytest, the sky130A PDK under `PDK_ROOT`, and `signoff`, the
-machine's sign-off command. `signoff run` judges every row of the
-specification at every corner. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`.
+The project needs ngspice (with its vlnggen script), Verilator, xschem,
+Yosys, Icarus Verilog, Python 3 with NumPy and pytest, the sky130A PDK under
+`PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run`
+judges every row of the specification at every corner. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
 
 The main bench, a charge cycle at 2.8 uW, N_RESO 4 and tt, is set up and run
 with
 
     make setup cycle
 
-and the tests (Python unit tests, the sequencer smoke test and the whole
-`signoff run`) with
+and the tests (Python unit tests, the sequencer smoke test on the RTL and on
+the gate netlist, and the whole `signoff run`) with
 
     make setup test
 
@@ -106,22 +106,17 @@ and the tests (Python unit tests, the sequencer smoke test and the whole
 fails if an EDA tool or the PDK is missing. `.ci/run` runs the same two
 steps and prints the open items.
 
-The following table gives the run times on one thread (ngspice 45, this
-machine, 8 cores shared).
+The co-simulated receiver runs keep the solver's default tolerances, with
+three settings that the design notes record. `set xtrtol=7` keeps ngspice from
+lowering `trtol` to 1 for the whole circuit when XSPICE devices are present.
+`build/bench/diodes.ngs` clears the series resistance of the kit's junction
+diodes, whose near-zero value left the matrix ill-conditioned. The cycle
+deck holds its step near 35 ns over each decisive crossing and stops 2 us
+after the last measured event. The replay and `vddl_return` simulate the
+gate netlist on transistors at `reltol=1e-4`, because at the default its
+flip-flops changed state without a clock edge.
 
-| Run | Time |
-|---|---|
-| `make setup cycle`, one cycle run at 2.8 uW, N_RESO 4, three events, tt | 25.5 min |
-| block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
-| `make setup test` (build, unit tests, smoke test, `signoff run`), ending SIGNOFF OPEN | 21.6 min on 8 cores |
-
-A receiver run takes 10 to 30 minutes, far over the 30 s that the plan
-budgets. The sequencer runs as about 600 transistors of extracted kit cells,
-and the receiver decks need a tight truncation tolerance (`trtol=1`) to keep
-its flip-flops from losing state in the solver. The CI configuration
-therefore stops every receiver run (`cycle`, `wakeup`, `vddl_return`) after
-3 minutes, and their rows stand open in `signoff/pending`. `make rows` runs
-the whole sign-off with an hour for each run, outside CI.
+RUNTIMES_TABLE
 
 ## 4. Repository
 
@@ -132,8 +127,8 @@ The following table lists the source folders.
 | `xschem/` | leaf cells (bias, ZCD, StrongARM, lift, switches, level shifters) |
 | `spice/` | top level `cliresa` |
 | `rtl/` | mode sequencer |
-| `benches/` | ngspice testbenches and the cycle measurement |
-| `scripts/` | synthesis, gate-netlist conversion and junction-monitor generators |
+| `benches/` | ngspice testbenches, the cycle command bench with its measurement, logic replay and junction monitor, the co-simulation wrapper |
+| `scripts/` | synthesis, gate-netlist conversion, co-simulated view, metered top level, junction list and kit-diode generators |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `doc/` | design review and design notes |
 | `tests/` | unit tests, the sequencer smoke test and their inputs |
