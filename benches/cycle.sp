@@ -38,23 +38,28 @@ cchg   chg 0 5f
 
 * ---------------------------------------------------------------- integrators
 * energy in pJ and charges in pC, each a current into 1 F, held at zero in
-* the operating point so that the nodes start at 0 V. The simulator integrates
+* the operating point so that the nodes start at 0 V. The battery's figures
+* are taken at the macro's pin, because its 100 ohm and 100 nF pass each
+* delivery on to the source over some tens of microseconds. The simulator integrates
 * them with the circuit's own steps, because saved currents summed after the
 * run were off by up to 2.5 pJ where the trapezoidal rule rang into a
 * first-order step.
 bein  0 ein  i={(time>0)*1e12*v(port)*i(vcoil)}
-bqbat 0 qbat i={(time>0)*1e12*i(vbattery)}
+bebat 0 ebat i={-(time>0)*1e12*v(vbat)*i(vbatm)}
+bqbat 0 qbat i={-(time>0)*1e12*i(vbatm)}
 bqdl  0 qdl  i={-(time>0)*1e12*i(vvddl)}
 bqclk 0 qclk i={-(time>0)*1e12*i(vvclk)}
 bqfwd 0 qfwd i={(time>0)*1e12*max(i(v.xdut.vm_vsw_sw2),0)}
 bqrev 0 qrev i={(time>0)*1e12*max(-i(v.xdut.vm_vsw_sw2),0)}
 cein  ein  0 1
+cebat ebat 0 1
 cqbat qbat 0 1
 cqdl  qdl  0 1
 cqclk qclk 0 1
 cqfwd qfwd 0 1
 cqrev qrev 0 1
 rein  ein  0 1T
+rebat ebat 0 1T
 rqbat qbat 0 1T
 rqdl  qdl  0 1T
 rqclk qclk 0 1T
@@ -94,7 +99,7 @@ cfine fine_ring 0 1n
 
 * ---------------------------------------------------------------- saved vectors
 .save v(port) i(vcoil) v(vc) v(vsw) v(vbat) v(vddl) v(events_stop)
-.save v(ein) v(qbat) v(qdl) v(qclk) v(qfwd) v(qrev)
+.save v(ein) v(ebat) v(qbat) v(qdl) v(qclk) v(qfwd) v(qrev)
 .save v(chg) v(ready) v(clk) v(pd) v(nreso0) v(nreso1) v(nreso2) v(nreso3)
 .save v(xdut.zc) v(xdut.lifted) v(xdut.done) v(xdut.below) v(xdut.pd_ack)
 .save v(xdut.open) v(xdut.stop) v(xdut.boost) v(xdut.clk_det) v(xdut.sw2_on_bat)

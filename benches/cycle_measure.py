@@ -19,6 +19,7 @@ SW2_DRIVE = "xdut.sw2_on_bat"
 
 # integrators of the cycle deck, in pJ and pC from the start of the run
 ENERGY_IN = "ein"
+ENERGY_BATTERY = "ebat"
 CHARGE_BATTERY = "qbat"
 CHARGE_VDDL = "qdl"
 CHARGE_CLOCK = "qclk"
@@ -206,12 +207,13 @@ def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
     bounds are the start and end of the measured events where the logic was
     replayed; otherwise they are the ends of the first and last transfers.
     """
-    require(data, ["time", "vc", "vsw", "chg", "vbat", "vddl", ENERGY_IN, CHARGE_BATTERY,
-                   CHARGE_VDDL, CHARGE_CLOCK, CHARGE_FORWARD, CHARGE_REVERSE, SW2_DRIVE])
+    require(data, ["time", "vc", "vsw", "chg", "vbat", "vddl", ENERGY_IN, ENERGY_BATTERY,
+                   CHARGE_BATTERY, CHARGE_VDDL, CHARGE_CLOCK, CHARGE_FORWARD,
+                   CHARGE_REVERSE, SW2_DRIVE])
     time = data["time"]
     energy_in = data[ENERGY_IN]
     charge_bat = data[CHARGE_BATTERY]
-    energy_bat = vdd * charge_bat
+    energy_bat = data[ENERGY_BATTERY]
     energy_vddl = vlogic * data[CHARGE_VDDL]
     energy_clk = vlogic * data[CHARGE_CLOCK]
     forward = data[CHARGE_FORWARD]

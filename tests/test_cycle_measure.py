@@ -66,6 +66,7 @@ def synthetic(nreso=4, events=3, verr=(0.02, 0.02, 0.02, 0.02), reverse=(0.1, 0.
         "time": time, "vc": vc, "vsw": vsw, "chg": chg, "vbat": np.full_like(time, VDD),
         "vddl": np.full_like(time, VLOGIC),
         cm.ENERGY_IN: cm.running_integral(time, coil),
+        cm.ENERGY_BATTERY: -1e12 * VDD * cm.running_integral(time, battery),
         cm.CHARGE_BATTERY: -1e12 * cm.running_integral(time, battery),
         cm.CHARGE_VDDL: 1e12 * cm.running_integral(time, np.full_like(time, VDDL_NA * 1e-9)),
         cm.CHARGE_CLOCK: -1e12 * cm.running_integral(time, clock),

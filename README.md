@@ -116,7 +116,14 @@ after the last measured event. The replay and `vddl_return` simulate the
 gate netlist on transistors at `reltol=1e-4`, because at the default its
 flip-flops changed state without a clock edge.
 
-RUNTIMES_TABLE
+The following table gives the run times on one thread (ngspice 45, this
+machine, 8 cores shared with other runs).
+
+| Run | Time |
+|---|---|
+| `make setup cycle`, one cycle run at 2.8 uW, N_RESO 4, three events, tt | 165 s (transient 71 s, replay of three kinds of event 95 s) |
+| `vddl_return`, one forced state at one corner | 6.7 to 7.4 min |
+| block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
 
 ## 4. Repository
 
