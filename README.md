@@ -55,33 +55,48 @@ pass the same sequencer smoke test.
 
 ## 2. Results
 
-Each row of the specification is listed below with its limit and the
-figure measured at the typical corner (VBAT 3.0 V, VDDL 1.8 V, 27 C) unless
-another corner is named. Every figure comes from the schematic netlists (no
-layout is drawn yet), on transistors, with the sequencer as extracted kit
-cells. The column "run" names the command that made it.
+Each row of the specification is listed below with its limit, its worst
+figure over the corners that it names and the corner where that figure
+occurs. Every figure comes from the schematic netlists (no layout is drawn
+yet), on transistors, in the CI run of `make setup test` (`signoff run
+signoff/cliresa.toml`) on this commit's code. The receiver rows come from
+the `cycle` command bench, whose transient co-simulates the sequencer and
+whose logic energy is the gate netlist's, replayed on transistors.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_typical (good events) | at least 3 | 0 (2 events seen) | `make cycle` | open |
-| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | -23.0 % | `make cycle` | open |
-| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | not run to its end | | open |
-| V_err, mean plus 3 sigma | within 50 mV | 177 (31 at the first event) mV nominal, no samples | `make cycle` | open |
-| charge returned, mean plus 3 sigma | at most 5 % | 0.52 % nominal, no samples | `make cycle` | open |
-| wake-up | at most 200 us | not measured (solver stop) | `signoff sim ... wakeup` | open |
-| power-down drain, ff_hot | at most 10 nA | 5.56 nA at ff_hot | `signoff sim signoff/cliresa.toml standby --corner ff_hot` | met |
-| quiescent power, both rails | at most 300 nW | 406 nW | `make cycle` | open |
-| junction forward voltage | at most 200 mV | 641 mV at N_RESO 4 | `make cycle` | open |
-| bias start-up | at most 200 us | 61.4 us | `signoff sim signoff/cliresa.toml bias_start` | met |
-| bias loop gain | at most -6 dB | -8.25 dB | `signoff sim signoff/cliresa.toml bias_loop` | met |
+| function_typical (good events) | at least 3 | 1 | tt | open |
+| function, every corner | at least 3 | 1 | every corner | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | -5.3 % | tt | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -1028 pJ (tt -111, ss_cold +17) | ff_hot | open |
+| V_err, mean plus 3 sigma | within 50 mV | not computed, 1 of 30 samples unmeasurable; spread about 350 mV at 3 sigma | every corner | open |
+| charge returned, mean plus 3 sigma | at most 5 % | not computed, 1 of 30 samples unmeasurable; ss_cold 17 % | every corner | open |
+| wake-up | at most 200 us | 5.54 us | ss_cold | met |
+| power-down drain | at most 10 nA | 5.56 nA | ff_hot | met |
+| quiescent power, both rails | at most 300 nW | 222 nW | tt | met |
+| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 909 mV | ss_cold | open |
+| bias start-up | at most 200 us | 70.1 us | ss_cold | met |
+| bias loop gain | at most -6 dB | -8.14 dB | ss_cold | met |
 | model agreement | at most 10 % | model not built | | open |
 | sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | open |
-| drain with VDDL absent (own row), ff_hot | at most 10 nA | 137 uA at ff_hot | `signoff sim signoff/cliresa.toml standby --corner ff_hot` | open |
+| drain with VDDL absent (own row) | at most 10 nA | 122 uA | ff_hot | open |
+| VDDL return, junction (own row), both forced states | at most 200 mV | 128 mV | ss_cold | met |
+| VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | met |
 
-The stretch rows (net energy at 1.0 uW, model efficiency of 35 %) are not
-run yet. Open rows and parts stand in `signoff/pending` with their reasons.
-The design review of the plan and its cover are in `doc/design_review.rst`,
-and the failures met while building are in `doc/design_notes.rst`.
+The stretch row at 1.0 uW, N_RESO 10 gives -371 pJ at tt, and the model's
+stretch row is not run. The typical run's quiescent power divides as
+follows (static draw of each block over the resonance windows, and the
+replayed logic's mean): ZCD 52 nW, logic 36 nW, bias 30 nW, lift detector
+6 nW, SW1 cell 4 nW, every other block under 1 nW. The rest of the
+222 nW is switching charge in the shifters and the ZCD boost.
+
+The receiver rows are missed because of circuit faults that the full runs
+show: the ZCD chatters near its crossings and the count takes the chatter
+for crossings, lifts fail and VSW rings below ground, the StrongARM decides
+late or early, and gate edges kick stack nodes past their rails. Open rows
+and parts stand in `signoff/pending` with their figures. The design review
+of the plan and its cover are in `doc/design_review.rst`, and the failures
+met while building are in `doc/design_notes.rst`.
 
 ## 3. Tools and commands
 
@@ -116,14 +131,22 @@ after the last measured event. The replay and `vddl_return` simulate the
 gate netlist on transistors at `reltol=1e-4`, because at the default its
 flip-flops changed state without a clock edge.
 
-The following table gives the run times on one thread (ngspice 45, this
-machine, 8 cores shared with other runs).
+The following table gives the run times measured in that CI run (ngspice
+45, one thread a run, 8 cores shared by the runs).
 
 | Run | Time |
 |---|---|
-| `make setup cycle`, one cycle run at 2.8 uW, N_RESO 4, three events, tt | 165 s (transient 71 s, replay of three kinds of event 95 s) |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 154 s: transient 60 s, replay 94 s (155 s alone on the idle machine) |
+| `cycle` at 1.5 uW, N_RESO 10, ten events | 577 to 760 s |
 | `vddl_return`, one forced state at one corner | 6.7 to 7.4 min |
 | block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 32.6 min on 8 cores, 221 CPU-minutes |
+
+The tt cycle run misses its budget of 90 s. Its events differ from one
+another because of the count fault, so the replay runs three kinds of
+event where one would serve a working receiver. The whole CI misses its aim
+of 30 minutes by 2.6 minutes, and its 221 CPU-minutes leave little margin
+under the 240 that a 2-core machine has within CI's 120-minute limit.
 
 ## 4. Repository
 
