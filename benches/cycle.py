@@ -113,7 +113,7 @@ def run(folder):
         logic = lambda start, stop: 1e12 * replayed.energy(start, stop)  # noqa: E731
         bounds = (windows[0][0], windows[-1][1])
         figures.update({"replay_s": replayed.replayed.seconds,
-                        "replay_kinds": len(replayed.groups),
+                        "scaled_events": len(replayed.scaled),
                         "replay_edge_ns": 1e9 * replayed.replayed.worst_edge,
                         "logic_leakage_nw": 1e9 * replayed.replayed.leakage})
 

@@ -106,6 +106,11 @@ cfine fine_ring 0 1n
 .include $ROOT/build/bench/meters.inc
 .include $ROOT/build/bench/junctions.inc
 
+* KLU factors the matrix in about half the time of the default solver, with
+* the same P_IN calibration once the kit diodes' series resistance is
+* cleared (design notes, "Kit diodes with a near-zero series resistance")
+.option klu
+
 .control
 * the kit diodes' near-zero series resistance leaves the matrix ill-conditioned
 source $ROOT/build/bench/diodes.ngs

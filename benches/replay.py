@@ -70,6 +70,9 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
 
 Edge = namedtuple("Edge", "time rising")
 
+# inputs whose edges set an event's course; a stand-in event must match them
+COURSE = ("zc", "lifted", "done", "pd", "pd_ack")
+
 # key of the co-simulated outputs' events in a run's data, from read_events
 EVENTS = "events"
 Drive = namedtuple("Drive", "time rising transition")
@@ -373,21 +376,6 @@ def edge_counts(data, window, vlogic):
     return counts
 
 
-def event_groups(data, windows, vlogic):
-    """Windows grouped by their edge counts, each group led by its first window.
-
-    One replayed window stands for every other of its group, because those
-    counted the same crossings, clocked the same cycles and drove the same
-    outputs, so the gate netlist drew the same energy in each.
-    """
-    groups = {}
-    for window in windows:
-        counts = edge_counts(data, window, vlogic)
-        key = frozenset(counts.items())
-        groups.setdefault(key, []).append(window)
-    return [(members[0], members) for members in groups.values()]
-
-
 # ---------------------------------------------------------------- segments
 
 @dataclass
@@ -578,6 +566,8 @@ def write_deck(path, header, netlist, gates, played, initial, vlogic, stop):
         "* The gate netlist's flip-flops changed state at a clock's falling edge at",
         "* the default reltol of 1e-3, and held it at 1e-4.",
         ".option reltol=1e-4",
+        "* KLU factors the matrix in about half the time of the default solver",
+        ".option klu",
         "",
         "* ---------------------------------------------------------------- VDDL charge",
         "* in pC, a current into 1 F integrated on the simulator's own steps,",
@@ -770,12 +760,19 @@ def replay(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
 # ---------------------------------------------------------------- measured events
 
 class EventEnergy:
-    """Logic energy over a run of events, each taken from the replay of its kind.
+    """Logic energy over a run of events, all taken from one replayed event.
 
-    An event that was not replayed follows its stand-in edge by edge. Its
-    quiet gaps differ in length from the stand-in's, and the difference is
-    charged at the replay's leakage, so the stand-in's resonance and delivery
-    energy keep their places on the event's own time.
+    An event that was not replayed follows the replayed one edge by edge on
+    the inputs that set its course (zc, lifted, done and the power-down
+    pair). Its quiet gaps differ in length from the stand-in's, and the
+    difference is charged at the replay's leakage, so the stand-in's
+    resonance and delivery energy keep their places on the event's own time.
+    The clock and the comparator's decisions are left out of that match,
+    because the free-running clock's phase moves their count from event to
+    event. An event whose course differs from the stand-in's (another count
+    of those edges) takes the stand-in's energy over its whole window, the
+    difference in length charged at the leakage: one measured event scaled
+    by the event count.
     """
 
     def __init__(self, replayed, groups, drives):
@@ -783,17 +780,18 @@ class EventEnergy:
         self.groups = groups
         self.stand_in = {window: first for first, members in groups for window in members}
         self.windows = sorted(self.stand_in)
-        instants = sorted(d.time for found in drives.values() for d in found)
+        instants = sorted(d.time for port, found in drives.items() if port in COURSE
+                          for d in found)
         self.knots = {}
         for window in set(self.windows) | {first for first, _ in groups}:
             start, stop = window
             self.knots[window] = np.array([start] + [t for t in instants if start < t < stop]
                                           + [stop])
+        self.scaled = []
         for window, first in self.stand_in.items():
             if len(self.knots[window]) != len(self.knots[first]):
-                raise MeasureError(f"event from {us(window[0])} has "
-                                   f"{len(self.knots[window]) - 2} input edges, its stand-in "
-                                   f"from {us(first[0])} has {len(self.knots[first]) - 2}")
+                self.scaled.append(window)
+                self.knots[window] = np.array(window)
         self.before = np.concatenate(([0.0], np.cumsum([self.within(w, w[1])
                                                          for w in self.windows])))
 
@@ -802,6 +800,8 @@ class EventEnergy:
         if first == window:
             return self.replayed.energy(window[0], instant)
         own, stand_in = self.knots[window], self.knots[first]
+        if window in self.scaled:
+            stand_in = np.array(first)
         leakage = self.replayed.leakage
 
         def drawn(at):
@@ -842,11 +842,17 @@ class EventEnergy:
 
 
 def replay_events(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
-    """Replay one window of each kind among windows, and stand it in for the rest."""
+    """Replay the first of the windows, and stand it in for every other.
+
+    One replayed event fits the run budget (architecture, section 6.1); a
+    replay of every event or of each kind of event took up to 88 s of a
+    three-event run on one thread.
+    """
+    if not windows:
+        raise MeasureError("no event to replay")
     drives, _, _ = input_drives(data, vlogic)
-    groups = event_groups(data, windows, vlogic)
-    replayed = replay(data, [first for first, _ in groups], header, netlist, gates, folder,
-                      vlogic, timeout)
+    groups = [(windows[0], list(windows))]
+    replayed = replay(data, [windows[0]], header, netlist, gates, folder, vlogic, timeout)
     return EventEnergy(replayed, groups, drives)
 
 
@@ -854,7 +860,7 @@ def replay_events(data, windows, header, netlist, gates, folder, vlogic, timeout
 
 def main():
     parser = argparse.ArgumentParser(description="Logic energy of the measured events of "
-                                     "a receiver run, from one replayed event of each kind.")
+                                     "a receiver run, from one replayed event.")
     parser.add_argument("raw")
     parser.add_argument("header")
     parser.add_argument("netlist")
@@ -882,7 +888,7 @@ def main():
     print(f"logic_energy_pj = {1e12 * energy:.6g}")
     print(f"event_energy_pj = {1e12 * energy / options.events:.6g}")
     print(f"crossing_energy_pj = {1e12 * energy / crossings:.6g}")
-    print(f"replayed_events = {len(logic.groups)}")
+    print(f"scaled_events = {len(logic.scaled)}")
     print(f"leakage_nw = {1e9 * result.leakage:.6g}")
     print(f"worst_edge_ns = {1e9 * result.worst_edge:.6g}")
     print(f"replay_s = {result.seconds:.3g}")

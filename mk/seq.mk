@@ -36,6 +36,8 @@ $(SEQ_COSIM)/cliresa_seq_cosim.so: benches/cosim/cliresa_seq_cosim.v rtl/cliresa
 $(SEQ_COSIM)/cliresa_seq_cosim.spice: $(BUILD)/seq/cliresa_seq.spice scripts/cosim_view.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/cosim_view.py $< $@ \
+	  --cells $(SEQ_LIBRARY)/spice/sky130_fd_sc_hd.spice \
+	  --liberty $(SEQ_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	  --library '$$ROOT/$(SEQ_COSIM)/cliresa_seq_cosim.so'
 
 # ---------------------------------------------------------------- smoke tests

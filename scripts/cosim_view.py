@@ -5,8 +5,8 @@
 """Write the d_cosim view of cliresa_seq from its gate netlist."""
 
 import argparse
-import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,14 +14,14 @@ INPUTS = ["clk", "pd", "pd_ack", "nreso_3", "nreso_2", "nreso_1", "nreso_0",
           "zc", "lifted", "done", "below"]
 OUTPUTS = ["ready", "chg", "open", "stop", "boost", "clk_det"]
 SUPPLIES = ["VDDL", "VSS"]
-LOAD_SIZES = (1, 2, 4, 8)
+LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 DRIVER = "sky130_fd_sc_hd__buf_1"
 
 
 # ---------------------------------------------------------------- gate netlist
 
 def read_gates(path, module):
-    """Ports and instance node lists of one subcircuit."""
+    """Ports and instances (cell, node list) of one subcircuit."""
     ports = None
     instances = []
     inside = False
@@ -36,24 +36,50 @@ def read_gates(path, module):
         elif key == ".ends":
             inside = False
         elif inside and key.startswith("x"):
-            instances.append(words[1:-1])
+            instances.append((words[-1], words[1:-1]))
     if ports is None:
         raise SystemExit(f"cosim_view: no subcircuit {module} in {path}")
     return ports, instances
 
 
-def fanout(instances, net):
-    return sum(nodes.count(net) for nodes in instances)
+def read_cell_ports(path):
+    """Port order of every kit cell subcircuit."""
+    ports = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1]] = words[2:]
+    return ports
 
 
-def load_size(count):
-    """Kit inverter size nearest to count unit inputs, on a log scale."""
-    return min(LOAD_SIZES, key=lambda size: abs(math.log2(size) - math.log2(count)))
+def read_pin_capacitance(path, cells):
+    """Input pin capacitance in pF of each named cell, from a Liberty file."""
+    text = Path(path).read_text()
+    found = {}
+    for cell in cells:
+        start = text.find(f'cell ("{cell}")')
+        if start < 0:
+            raise SystemExit(f"cosim_view: no cell {cell} in {path}")
+        end = text.find("\n    cell (", start + 1)
+        body = text[start:end if end > 0 else len(text)]
+        for pin, cap in re.findall(r'pin \("(\w+)"\) \{\s*capacitance : ([0-9.eE+-]+);', body):
+            found[(cell, pin)] = float(cap)
+    return found
+
+
+def fanout_pins(instances, cell_ports, net):
+    """(cell, pin) of every gate input that net drives."""
+    pins = []
+    for cell, nodes in instances:
+        if cell not in cell_ports:
+            raise SystemExit(f"cosim_view: no subcircuit for {cell}")
+        pins += [(cell, pin) for pin, node in zip(cell_ports[cell], nodes) if node == net]
+    return pins
 
 
 # ---------------------------------------------------------------- view
 
-def view(ports, instances, library, module):
+def view(ports, instances, cell_ports, capacitance, library, module):
     missing = sorted(set(INPUTS + OUTPUTS + SUPPLIES) - set(ports))
     extra = sorted(set(ports) - set(INPUTS + OUTPUTS + SUPPLIES))
     if missing or extra:
@@ -72,14 +98,24 @@ def view(ports, instances, library, module):
         "* replayed gate netlist's instead. The copy follows VDDL when it is absent.",
         "ecells vddl_cells VSS VDDL VSS 1",
         "",
-        "* input loads, a kit inverter sized to the gate inputs that each net drives",
+        "* input loads: a kit inverter, and a capacitor for the rest of the gate",
+        "* inputs that each net drives, their pin capacitance from the kit's",
+        "* typical Liberty file (a kit inverter on transistors for every input",
+        "* would add about 90 devices to each receiver run)",
     ]
+    unit = capacitance[(LOAD_CELL, "A")]
     for name in INPUTS:
-        count = fanout(instances, name)
-        if count == 0:
+        pins = fanout_pins(instances, cell_ports, name)
+        if not pins:
             raise SystemExit(f"cosim_view: input {name} drives no gate")
+        missing = [pin for pin in pins if pin not in capacitance]
+        if missing:
+            raise SystemExit(f"cosim_view: no Liberty capacitance for {missing[0]}")
+        rest = sum(capacitance[pin] for pin in pins) - unit
         lines.append(f"xload_{name} {name} VSS VSS vddl_cells vddl_cells load_{name} "
-                     f"sky130_fd_sc_hd__inv_{load_size(count)}")
+                     f"{LOAD_CELL}")
+        if rest >= 0.00005:
+            lines.append(f"cload_{name} {name} VSS {rest:.4f}p")
     lines += [
         "",
         "* logic",
@@ -112,11 +148,16 @@ def main(argv=None):
     parser.add_argument("output", help="view to write")
     parser.add_argument("--library", required=True,
                         help="d_cosim library path as the decks name it")
+    parser.add_argument("--cells", required=True, help="kit cell subcircuits (port order)")
+    parser.add_argument("--liberty", required=True, help="kit Liberty file (pin capacitance)")
     parser.add_argument("--module", default="cliresa_seq")
     args = parser.parse_args(argv)
 
     ports, instances = read_gates(args.gates, args.module)
-    text = view(ports, instances, args.library, args.module)
+    cell_ports = read_cell_ports(args.cells)
+    capacitance = read_pin_capacitance(args.liberty, {cell for cell, _ in instances}
+                                       | {LOAD_CELL})
+    text = view(ports, instances, cell_ports, capacitance, args.library, args.module)
     Path(args.output).write_text(text)
     print(f"{os.path.basename(args.output)}: {len(INPUTS)} input loads, "
           f"{len(OUTPUTS)} drivers", file=sys.stderr)

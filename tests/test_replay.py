@@ -253,11 +253,9 @@ def test_event_windows_end_after_done():
     assert windows[1][1] == pytest.approx(8.55 * US + rp.ANCHOR_WAIT, abs=1 * NS)
 
 
-def test_alike_events_share_a_replay():
+def test_edge_counts_of_a_window():
     data = record(STOP, WAKE)
     first, second = rp.event_windows(data, VLOGIC)
-    groups = rp.event_groups(data, [second, first, second], VLOGIC)
-    assert groups == [(second, [second, second]), (first, [first])]
     counts = rp.edge_counts(data, second, VLOGIC)
     assert counts[("zc", True)] == 1 and counts[("zc", False)] == 1
     assert counts[("open", True)] == 1 and counts[("boost", True)] == 1
@@ -321,11 +319,12 @@ LEAKAGE = 1e-9
 PJ = 1e-12
 
 
-def stand_in(windows, own_edges):
+def stand_in(windows, own_edges, clock=()):
     time = np.linspace(0.0, 10 * US, 100001)
     energy = LEAKAGE * time + PJ * ((time > 2 * US).astype(float) + (time > 5 * US))
     replayed = rp.Replay([(time, energy)], [], {}, LEAKAGE, 0.0, 0.0, 0, 0)
-    drives = {"zc": [rp.Drive(t, True, 1 * NS) for t in [2 * US, 5 * US] + own_edges]}
+    drives = {"zc": [rp.Drive(t, True, 1 * NS) for t in [2 * US, 5 * US] + own_edges],
+              "clk": [rp.Drive(t, True, 1 * NS) for t in clock]}
     return rp.EventEnergy(replayed, [(windows[0], list(windows))], drives)
 
 
@@ -344,9 +343,20 @@ def test_stand_in_of_a_shorter_event():
     assert logic.energy(10 * US, 11.5 * US) == pytest.approx(PJ + 1.5 * US * LEAKAGE, rel=1e-3)
 
 
-def test_stand_in_with_other_edges_fails():
-    with pytest.raises(MeasureError, match="3 input edges"):
-        stand_in([(0.0, 10 * US), (10 * US, 24 * US)], [13 * US, 19 * US, 21 * US])
+def test_clock_edges_leave_the_match_edge_by_edge():
+    logic = stand_in([(0.0, 10 * US), (10 * US, 24 * US)], [13 * US, 19 * US],
+                     clock=[6 * US, 15 * US, 16 * US])
+    assert not logic.scaled
+    assert logic.energy(10 * US, 13.5 * US) == pytest.approx(PJ + 3.5 * US * LEAKAGE, rel=1e-4)
+
+
+def test_stand_in_of_another_course_is_scaled():
+    logic = stand_in([(0.0, 10 * US), (10 * US, 24 * US)], [13 * US, 19 * US, 21 * US])
+    assert logic.scaled == [(10 * US, 24 * US)]
+    assert logic.energy(10 * US, 24 * US) == pytest.approx(2 * PJ + 14 * US * LEAKAGE, rel=1e-6)
+    # the first and last 5 us follow the stand-in from its ends
+    assert logic.energy(10 * US, 12.5 * US) == pytest.approx(PJ + 2.5 * US * LEAKAGE, rel=1e-3)
+    assert logic.energy(0.0, 24 * US) == pytest.approx(4 * PJ + 24 * US * LEAKAGE, rel=1e-6)
 
 
 def test_energy_across_a_gap_between_events_fails():

@@ -29,27 +29,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {W/L 2 keeps 5 nA in weak inversion} 560 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=MN2a W=8.0 L=4.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=MN2a W=8.0 L=4.0 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {K = 4 as four unit copies} 820 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 0 0 0 {name=MN2b W=8.0 L=4.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=SRC}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 0 0 0 {name=MN2c W=8.0 L=4.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=SRC}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=MN2d W=8.0 L=4.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1580 30 0 0 {name=l27 sig_type=std_logic lab=SRC}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {K = 4, four matched units (mult=4)} 820 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 0 0 0 {name=R1 W=0.5 L=2350.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l29 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 1820 30 0 0 {name=l30 sig_type=std_logic lab=R1}
