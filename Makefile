@@ -12,15 +12,17 @@ LEAVES := cliresa_bias cliresa_zcd cliresa_vdet cliresa_lift \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all setup netlists junctions metered cycle test clean
+.PHONY: all setup netlists junctions metered states cycle test clean
 
-all: netlists seq junctions metered
+all: netlists seq junctions metered states
 
 netlists: $(NETLISTS)
 
 junctions: $(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv
 
 metered: $(BUILD)/bench/cliresa_metered.spice $(BUILD)/bench/diodes.ngs
+
+states: $(BUILD)/bench/seq_states.inc
 
 # ---------------------------------------------------------------- set-up
 # the EDA tools and the PDK come with the machine image; a missing one fails
@@ -53,6 +55,10 @@ $(BUILD)/bench/diodes.ngs: spice/cliresa.spice $(NETLISTS) scripts/kit_diodes.py
 	$(PYTHON) scripts/kit_diodes.py --output $@ \
 	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice \
 	  spice/cliresa.spice $(NETLISTS)
+
+$(BUILD)/bench/seq_states.inc: $(BUILD)/seq/cliresa_seq.spice scripts/seq_states.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/seq_states.py $< $@
 
 $(BUILD)/bench/cliresa_metered.spice: spice/cliresa.spice scripts/metered_top.py
 	@mkdir -p $(dir $@)

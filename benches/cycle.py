@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -16,15 +15,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cycle_measure as measure                       # noqa: E402
 import junction_monitor as monitor                    # noqa: E402
 import replay as logic_replay                         # noqa: E402
+import spice_run                                      # noqa: E402
 
 DECK = ROOT / "benches" / "cycle.sp"
 GATES = ROOT / "build" / "seq" / "cliresa_seq.spice"
 JUNCTIONS = ROOT / "build" / "bench" / "junctions.tsv"
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
              "set num_threads=1", "set xtrtol=7")
-
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|cannot open|failed to load",
-                     re.IGNORECASE)
 
 # A receiver run must end well inside the bench's own limit, so a stuck solver
 # is reported as such.
@@ -47,9 +44,7 @@ def receiver_deck(header, netlist):
                      + lines[1:]) + "\n"
 
 
-def simulate(folder, deck, raw):
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-
+def simulate(folder, deck):
     # The co-simulated view names its library through $ROOT, which ngspice
     # resolves from the run folder, so the folder gets a link of that name.
     link = folder / "$ROOT"
@@ -57,33 +52,12 @@ def simulate(folder, deck, raw):
         link.symlink_to(ROOT)
 
     (folder / "cycle.sp").write_text(deck)
-    (folder / raw).unlink(missing_ok=True)
-    began = clock.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "cycle.sp"], cwd=folder, timeout=TIMEOUT,
-                                capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise measure.MeasureError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise measure.MeasureError(f"receiver run took longer than {TIMEOUT} s") from error
-    log = result.stdout + result.stderr
-    (folder / "cycle.log").write_text(log)
-    failed = [line for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed or not (folder / raw).exists():
-        detail = failed[0].strip() if failed else f"exit status {result.returncode}"
-        raise measure.MeasureError(f"receiver run failed ({detail}), see {folder / 'cycle.log'}")
+    seconds, log = spice_run.run(folder, "cycle.sp", "cycle.raw", SPICEINIT, TIMEOUT)
     found = re.search(r"^amplitude_mv = (\S+)", log, re.MULTILINE)
     amplitude = float(found.group(1)) if found else float("nan")
     if not 0 < amplitude < 1000:
         raise measure.MeasureError(f"the P_IN calibration gave {amplitude} mV")
-    return clock.monotonic() - began, amplitude, log
-
-
-def usage(log, name):
-    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if found is None:
-        raise measure.MeasureError(f"the run's log has no '{name}'")
-    return float(found.group(1))
+    return seconds, amplitude, log
 
 
 # ---------------------------------------------------------------- figures
@@ -93,12 +67,12 @@ def run(folder):
     nreso, events = round(setting("nreso")), round(setting("events"))
     vlogic, vdd = setting("vlogic"), setting("vdd")
 
-    seconds, amplitude, log = simulate(folder, receiver_deck(header, netlist), "cycle.raw")
+    seconds, amplitude, log = simulate(folder, receiver_deck(header, netlist))
     data = measure.read_raw(folder / "cycle.raw")
     data[logic_replay.EVENTS] = logic_replay.read_events(folder / "cycle.vcd", "xdut.xseq.")
     figures = {"amplitude_mv": amplitude, "transient_s": seconds,
-               "transient_points": usage(log, "Accepted timepoints"),
-               "transient_rejected": usage(log, "Rejected timepoints")}
+               "transient_points": spice_run.usage(log, "Accepted timepoints"),
+               "transient_rejected": spice_run.usage(log, "Rejected timepoints")}
 
     junctions = monitor.read_table(JUNCTIONS)
     forward = monitor.worst_forward(junctions, data)

@@ -3,7 +3,6 @@
 # cycle_measure.py : figures of a receiver run
 # ----------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
 import numpy as np
@@ -297,10 +296,3 @@ def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
         for group in sorted(shares):
             figures[f"quiescent_{group}_nw"] = shares[group]
     return figures
-
-
-def parameter(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise MeasureError(f"parameter {name} not set")
-    return float(value)

@@ -4,15 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import subprocess
 import sys
-import time as clock
 from collections import Counter, namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+import spice_run
 from cycle_measure import MeasureError, read_raw
 
 # ---------------------------------------------------------------- pins
@@ -621,38 +620,6 @@ def fold(text, width=100):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, timeout):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    raw = folder / "replay.raw"
-    raw.unlink(missing_ok=True)
-    began = clock.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, timeout=timeout,
-                                capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise MeasureError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"replay still running after {timeout} s") from error
-    seconds = clock.monotonic() - began
-    log = result.stdout + result.stderr
-    (folder / "replay.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or failed or not raw.exists():
-        detail = failed[0] if failed else f"exit status {result.returncode}"
-        raise MeasureError(f"replay simulation failed ({detail}), see {folder / 'replay.log'}")
-    return seconds, log
-
-
-def usage(log, name):
-    for line in log.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return int(float(value))
-    raise MeasureError(f"replay log has no '{name}'")
-
-
 # ---------------------------------------------------------------- result
 
 @dataclass
@@ -696,7 +663,7 @@ def replay(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
     played, initial = stimulus(segments, drives, start, usual)
     stop = length + SETTLE + QUIET
     write_deck(folder / "replay.sp", header, netlist, gates, played, initial, vlogic, stop)
-    seconds, log = run_ngspice(folder, timeout)
+    seconds, log = spice_run.run(folder, "replay.sp", "replay.raw", SPICEINIT, timeout)
 
     # replayed waveforms
     result = read_raw(folder / "replay.raw")
@@ -754,7 +721,8 @@ def replay(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
         worst = max(worst, compare_edges(recorded, replayed))
 
     return Replay(spans, segments, outputs, quiet_energy / quiet_time, seconds, worst,
-                  usage(log, "Accepted timepoints"), usage(log, "Rejected timepoints"))
+                  spice_run.usage(log, "Accepted timepoints"),
+                  spice_run.usage(log, "Rejected timepoints"))
 
 
 # ---------------------------------------------------------------- measured events

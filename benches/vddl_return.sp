@@ -49,48 +49,15 @@ cready ready 0 5f
 cchg   chg 0 5f
 
 * ---------------------------------------------------------------- flip-flop states
-* Each dfrtp_1 (extracted layout) stores its slave in a_1108_47 (Q) and
-* a_1283_21 (Q bar), and its master in a_761_289 (D) and a_543_47 (D bar).
-* The rail is at 0 V when the transient starts, so the state is held as a
-* charge imbalance of vstore, which lasts until the ramp and decides how
-* each latch resolves. The instances are those of the gate netlist, and the
-* post script fails the run when a slave does not start with the imbalance.
-.ic v(xdut.xseq.x71.a_1108_47)={state*vstore} v(xdut.xseq.x71.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x71.a_761_289)={state*vstore} v(xdut.xseq.x71.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x72.a_1108_47)={state*vstore} v(xdut.xseq.x72.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x72.a_761_289)={state*vstore} v(xdut.xseq.x72.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x73.a_1108_47)={state*vstore} v(xdut.xseq.x73.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x73.a_761_289)={state*vstore} v(xdut.xseq.x73.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x74.a_1108_47)={state*vstore} v(xdut.xseq.x74.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x74.a_761_289)={state*vstore} v(xdut.xseq.x74.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x75.a_1108_47)={state*vstore} v(xdut.xseq.x75.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x75.a_761_289)={state*vstore} v(xdut.xseq.x75.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x76.a_1108_47)={state*vstore} v(xdut.xseq.x76.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x76.a_761_289)={state*vstore} v(xdut.xseq.x76.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x77.a_1108_47)={state*vstore} v(xdut.xseq.x77.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x77.a_761_289)={state*vstore} v(xdut.xseq.x77.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x78.a_1108_47)={state*vstore} v(xdut.xseq.x78.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x78.a_761_289)={state*vstore} v(xdut.xseq.x78.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x79.a_1108_47)={state*vstore} v(xdut.xseq.x79.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x79.a_761_289)={state*vstore} v(xdut.xseq.x79.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x80.a_1108_47)={state*vstore} v(xdut.xseq.x80.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x80.a_761_289)={state*vstore} v(xdut.xseq.x80.a_543_47)={(1-state)*vstore}
-.ic v(xdut.xseq.x81.a_1108_47)={state*vstore} v(xdut.xseq.x81.a_1283_21)={(1-state)*vstore}
-+   v(xdut.xseq.x81.a_761_289)={state*vstore} v(xdut.xseq.x81.a_543_47)={(1-state)*vstore}
+* The rail is at 0 V when the transient starts, so each flop's state is
+* held as a charge imbalance of vstore on its master and slave latches,
+* which lasts until the ramp and decides how each latch resolves. The post
+* script fails the run when a slave does not start with the imbalance.
+.include $ROOT/build/bench/seq_states.inc
 
 .save v(port) i(vcoil) v(vc) v(vsw) v(vddl) v(ready) v(chg) v(xdut.zc) v(xdut.pd_bat) v(xdut.pd_ack)
 .save v(xdut.open_bat) v(xdut.stop_bat) v(xdut.sw1_off_bat) v(xdut.sw2_on_bat)
-.save v(xdut.open) v(xdut.stop) v(xdut.boost) v(xdut.xseq.woken) v(xdut.xseq.boost_hold)
-.save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3)
-.save v(xdut.xseq.lifted_meta) v(xdut.xseq.lifted_sync)
-.save v(xdut.xseq.x71.a_1108_47) v(xdut.xseq.x71.a_1283_21) v(xdut.xseq.x72.a_1108_47)
-+ v(xdut.xseq.x72.a_1283_21) v(xdut.xseq.x73.a_1108_47) v(xdut.xseq.x73.a_1283_21)
-+ v(xdut.xseq.x74.a_1108_47) v(xdut.xseq.x74.a_1283_21) v(xdut.xseq.x75.a_1108_47)
-+ v(xdut.xseq.x75.a_1283_21) v(xdut.xseq.x76.a_1108_47) v(xdut.xseq.x76.a_1283_21)
-+ v(xdut.xseq.x77.a_1108_47) v(xdut.xseq.x77.a_1283_21) v(xdut.xseq.x78.a_1108_47)
-+ v(xdut.xseq.x78.a_1283_21) v(xdut.xseq.x79.a_1108_47) v(xdut.xseq.x79.a_1283_21)
-+ v(xdut.xseq.x80.a_1108_47) v(xdut.xseq.x80.a_1283_21) v(xdut.xseq.x81.a_1108_47)
-+ v(xdut.xseq.x81.a_1283_21)
+.save v(xdut.open) v(xdut.stop) v(xdut.boost)
 
 .control
 * the kit diodes' near-zero series resistance leaves the matrix ill-conditioned

@@ -11,22 +11,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from cycle_measure import MeasureError, crossings, read_raw  # noqa: E402
 from junction_monitor import MonitorError, read_table, worst_forward  # noqa: E402
+from seq_states import SLAVE, SLAVE_BAR, NetlistError, read_flops  # noqa: E402
 
 HYSTERESIS = 0.1
 RAIL_PRESENT = 0.4
 TANK_PERIOD = 20e-6
 CLOCK_TO_Q = 20e-9
 
-# flip-flop outputs of the gate netlist, by clock; CLK idles low in this bench
-ZC_FLOPS = ("xdut.xseq.woken", "ready", "xdut.open", "xdut.xseq.boost_hold",
-            "xdut.xseq.count_0", "xdut.xseq.count_1", "xdut.xseq.count_2",
-            "xdut.xseq.count_3")
-CLK_FLOPS = ("xdut.stop", "xdut.xseq.lifted_meta", "xdut.xseq.lifted_sync")
-
 GATE_NETLIST = "build/seq/cliresa_seq.spice"
-FLOP_CELL = "sky130_fd_sc_hd__dfrtp_1"
 FORCED_MINIMUM = 0.2
 
 
@@ -81,35 +76,26 @@ def rising_edges(time, value, level, stop):
     return edges
 
 
-def unclocked_rises(data, vlogic, start):
-    """Flip-flop outputs that rise after start without a rising clock edge before them.
+def unclocked_rises(data, vlogic, start, flops):
+    """Flip-flop outputs that rise after start without a rising edge of their clock.
 
     Such a rise is a flip-flop losing its state in the solver, and the run
     shows nothing about the circuit then.
     """
     time = vector(data, "time")
-    clock = crossings(time, against_rail(data, "xdut.zc", vlogic, -vlogic), 0.0, True)
     found = []
-    for name in ZC_FLOPS + CLK_FLOPS:
-        for edge in crossings(time, against_rail(data, name, vlogic, -vlogic), 0.0, True):
+    for flop in flops:
+        clock = crossings(time, against_rail(data, flop.clock, vlogic, -vlogic), 0.0, True)
+        for edge in crossings(time, against_rail(data, flop.output, vlogic, -vlogic), 0.0, True):
             if edge <= start:
                 continue
             # a clock edge taken in the same solver step can interpolate after Q
             index = min(np.searchsorted(time, edge), len(time) - 1)
             late = time[index] - edge
             near = (clock > edge - CLOCK_TO_Q) & (clock <= edge + late)
-            if name not in ZC_FLOPS or not near.any():
-                found.append((name, float(edge)))
+            if not near.any():
+                found.append((flop.output, float(edge)))
     return found
-
-
-def flop_instances(netlist):
-    """Instance names of the gate netlist's flip-flops, lower case."""
-    names = [line.split()[0].lower() for line in Path(netlist).read_text().splitlines()
-             if line.split() and line.split()[-1] == FLOP_CELL]
-    if not names:
-        raise MeasureError(f"{netlist}: no {FLOP_CELL}")
-    return names
 
 
 def unforced_flops(data, instances, state):
@@ -117,8 +103,8 @@ def unforced_flops(data, instances, state):
     sign = 1.0 if state else -1.0
     missed = []
     for instance in instances:
-        slave = vector(data, f"xdut.xseq.{instance}.a_1108_47")
-        inverse = vector(data, f"xdut.xseq.{instance}.a_1283_21")
+        slave = vector(data, f"xdut.xseq.{instance}.{SLAVE}")
+        inverse = vector(data, f"xdut.xseq.{instance}.{SLAVE_BAR}")
         if sign * (slave[0] - inverse[0]) < FORCED_MINIMUM:
             missed.append(instance)
     return missed
@@ -131,7 +117,7 @@ def first_after(times, start):
 
 # ---------------------------------------------------------------- figures
 
-def analyse(data, junctions, vdd, vlogic):
+def analyse(data, junctions, vdd, vlogic, flops):
     """READY counts from its first rise after the reset is released.
 
     A flip-flop that powers up set can pulse READY while VDDL ramps, before
@@ -162,7 +148,7 @@ def analyse(data, junctions, vdd, vlogic):
 
     opens = rising_edges(time, vector(data, "xdut.sw1_off_bat"), 0.5 * vdd, until)
     closes = rising_edges(time, vector(data, "xdut.sw2_on_bat"), 0.5 * vdd, until)
-    lost = unclocked_rises(data, vlogic, released)
+    lost = unclocked_rises(data, vlogic, released, flops)
     return worst, returned, tready, tank, opens, closes, lost
 
 
@@ -176,13 +162,14 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         data = read_raw(folder / "vddl_return.raw")
         junctions = read_table(args.table)
+        flops = read_flops(args.netlist)
         worst, returned, tready, tank, opens, closes, lost = analyse(
-            data, junctions, parameter("vdd"), parameter("vlogic"))
+            data, junctions, parameter("vdd"), parameter("vlogic"), flops)
         state = parameter("state")
         if state not in (0.0, 1.0):
             raise MeasureError(f"state {state} is neither 0 nor 1")
-        unforced = unforced_flops(data, flop_instances(args.netlist), state)
-    except (MeasureError, MonitorError, OSError) as error:
+        unforced = unforced_flops(data, [flop.instance for flop in flops], state)
+    except (MeasureError, MonitorError, NetlistError, OSError) as error:
         print(f"vddl_return_measure: {error}", file=sys.stderr)
         return 1
 

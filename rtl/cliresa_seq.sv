@@ -31,9 +31,15 @@ module cliresa_seq (
   assign boost_clear = event_clear | open;
 
   // ---------------------------------------------------------------- wake
+  // The wake pair stops taking zc once ready is set. ready rises within its
+  // own clock's high phase, so the gated clock then falls early and no edge
+  // is lost.
   logic woken;
+  logic wake_clock;
 
-  always_ff @(posedge zc or posedge reset)
+  assign wake_clock = zc & ~ready;
+
+  always_ff @(posedge wake_clock or posedge reset)
     if (reset) begin
       woken <= 1'b0;
       ready <= 1'b0;
@@ -43,16 +49,46 @@ module cliresa_seq (
     end
 
   // ---------------------------------------------------------------- resonance count
+  // Ripple counter, so each rising zc clocks two flops on average instead of
+  // four. Every stage toggles on the rise of the stage before it, which
+  // counts down from zero, so count holds minus the crossings counted.
+  // The stages settle within a few ns and are read at the next rising zc.
   logic [3:0] count;
+  logic [3:0] target;
+  logic [3:0] early_target;
+  logic       count_clock;
   logic       last;
 
-  assign last = (nreso == 4'd0) ? (count == 4'd0) : (count == nreso - 4'd1);
+  assign count_clock = zc & ~open;
 
-  always_ff @(posedge zc or posedge event_clear)
+  always_ff @(posedge count_clock or posedge event_clear)
     if (event_clear)
-      count <= 4'd0;
-    else if (ready && !open)
-      count <= count + 4'd1;
+      count[0] <= 1'b0;
+    else if (ready)
+      count[0] <= ~count[0];
+
+  always_ff @(posedge count[0] or posedge event_clear)
+    if (event_clear)
+      count[1] <= 1'b0;
+    else
+      count[1] <= ~count[1];
+
+  always_ff @(posedge count[1] or posedge event_clear)
+    if (event_clear)
+      count[2] <= 1'b0;
+    else
+      count[2] <= ~count[2];
+
+  always_ff @(posedge count[2] or posedge event_clear)
+    if (event_clear)
+      count[3] <= 1'b0;
+    else
+      count[3] <= ~count[3];
+
+  // nreso 0 acts as 1
+  assign target       = 4'd1 - ((nreso == 4'd0) ? 4'd1 : nreso);
+  assign early_target = target + 4'd1;
+  assign last         = (count == target);
 
   // Timing exception: open is set by zc and cleared asynchronously by done.
   // done stays high until OPEN_BAT has fallen, so a zc edge meeting its release
@@ -73,7 +109,7 @@ module cliresa_seq (
   logic single;
 
   assign single = (nreso <= 4'd1);
-  assign early  = !single && (count == nreso - 4'd2);
+  assign early  = !single && (count == early_target);
 
   always_ff @(posedge zc or posedge boost_clear)
     if (boost_clear)
