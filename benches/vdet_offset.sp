@@ -19,11 +19,13 @@ RCLK    clk_s   clk    100
 
 * ------------------------------------------------------------ switch node
 * Ramp of 1 mV a clock period from 50 mV below VBAT, then 10 mV overdrive
-* steps about the design threshold of 21 mV: below (11 mV), above (31 mV),
-* below again.
-VSWS    vsw_s   0      pwl(0 {vdd-0.05}  10n {vdd-0.05}  4.81u {vdd+0.07}
-+                          4.85u {vdd+0.011}  4.97u {vdd+0.011}  4.98u {vdd+0.031}
-+                          5.09u {vdd+0.031}  5.10u {vdd+0.011}  6u {vdd+0.011})
+* steps about the threshold held in vthr: below, above, below again. The
+* first run steps about the design threshold of 21 mV, and the second about
+* the threshold that the ramp of the first run found.
+VSWS    vsw_r   0      pwl(0 {vdd-0.071}  10n {vdd-0.071}  4.81u {vdd+0.049}
++                          4.85u {vdd-0.010}  4.97u {vdd-0.010}  4.98u {vdd+0.010}
++                          5.09u {vdd+0.010}  5.10u {vdd-0.010}  6u {vdd-0.010})
+VTHR    vsw_s   vsw_r  0.021
 RSW     vsw_s   vsw    100
 
 * ------------------------------------------------------------ comparator
@@ -47,7 +49,21 @@ meas tran vsw_flip find v(vsw) at=t_flip
 meas tran vbat_flip find v(vbat) at=t_flip
 let threshold_mv = (vsw_flip - vbat_flip)*1e3
 
-* decision time for 10 mV overdrive, both directions
+* energy a comparison over 100 clocks, less the idle drain
+meas tran idle_power avg power from=5.5u to=6u
+meas tran ramp_energy integ power from=0.5u to=4.5u
+let energy_pj = (ramp_energy - idle_power*4u)/100*1e12
+let iq_na = idle_power/v(vbat)[0]*1e9
+
+* decision time for 10 mV overdrive about the measured threshold, in a
+* second run whose plot holds none of the vectors above
+set threshold_mv = "$&threshold_mv"
+set energy_pj = "$&energy_pj"
+set iq_na = "$&iq_na"
+let threshold = vsw_flip - vbat_flip
+alter vthr dc = $&threshold
+tran 0.2n 6u
+let half = vdd/2
 meas tran t_ck_up when v(clk)=vlogic/2 rise=1 td=4.99u
 meas tran t_up when v(below)=half fall=1 td=4.99u
 meas tran t_ck_dn when v(clk)=vlogic/2 rise=1 td=5.11u
@@ -59,16 +75,10 @@ if decision_dn > decision_up
   let decision_ns = decision_dn*1e9
 end
 
-* energy a comparison over 100 clocks, less the idle drain
-meas tran idle_power avg power from=5.5u to=6u
-meas tran ramp_energy integ power from=0.5u to=4.5u
-let energy_pj = (ramp_energy - idle_power*4u)/100*1e12
-let iq_na = idle_power/v(vbat)[0]*1e9
-
-echo "threshold_mv = $&threshold_mv"
-echo "energy_pj = $&energy_pj"
+echo "threshold_mv = $threshold_mv"
+echo "energy_pj = $energy_pj"
 echo "decision_ns = $&decision_ns"
-echo "iq_na = $&iq_na"
+echo "iq_na = $iq_na"
 .endc
 
 .end
