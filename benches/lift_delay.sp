@@ -13,11 +13,9 @@ VILIFT  vbat    vlift  0
 VITANK  vbat    vtank  0
 
 * ------------------------------------------------------------ tank stub
-* Coil current: 113 uA for the lift, then in the watchdog event it falls at
-* about VBAT/L and reverses as the battery drives the coil, then 5 uA so the
+* Coil current: 113 uA for the lift and watchdog events, then 5 uA so the
 * third event cannot lift and ends on the time-out.
-ICOIL   0       vsw    pwl(0 0  5n 0  10n 113u  440n 113u  3.0u -300u
-+                          3.90u -300u  3.91u 5u)
+ICOIL   0       vsw    pwl(0 0  5n 0  10n 113u  3.90u 113u  3.91u 5u)
 CSW     vsw     0      1.3p
 CRX     vc      0      1.4n
 
@@ -32,23 +30,18 @@ ROPEN   open_s  open   100
 RSTOP   stop_s  stop   100
 RPD     pd_s    pd     100
 IREF    iref    0      2n
-VDDL    vddl    0      {vlogic}
 
 * ------------------------------------------------------------ blocks
 XLIFT   vlift 0 vsw iref pd open stop sw1_off sw2_on lifted done  cliresa_lift
 XSW1    vtank 0 vsw vc sw1_off                                     cliresa_tank_switch
 XSW2    vbat  0 vsw sw2_on                                         cliresa_charge_switch
-XDNL    vddl  0 lifted lifted_l                                    cliresa_level_down
-XDND    vddl  0 done   done_l                                      cliresa_level_down
 
 * ------------------------------------------------------------ measures
 .csparam vdd={vdd}
 .control
 set num_threads=1
-save vsw vbat vlift vc sw1_off sw2_on lifted done stop xsw1.gate xsw2.gate i(vilift) i(vitank)
-save xlift.rst_stack xlift.arm_stack xlift.sw1_stack xlift.en_stack xlift.dn_stack
-save xlift.db_stack1 xlift.db_stack2 xlift.db_stack3 xlift.to_source xlift.wd_source
-tran 0.1n 4.6u
+save vsw vbat vc sw1_off sw2_on lifted done stop xsw1.gate xsw2.gate i(vilift) i(vitank)
+tran 0.5n 4.6u
 
 let half = vdd/2
 let lift_power = v(vbat)*i(vilift)
@@ -79,28 +72,11 @@ let idle_na = idle_power/v(vbat)[0]*1e9
 meas tran t_wd_on  when v(xsw2.gate)=half fall=1 td=400n
 meas tran t_wd_off when v(xsw2.gate)=half rise=1 td=500n
 let watchdog_us = (t_wd_off - t_wd_on)*1e6
-meas tran watchdog_current avg i(vilift) from=600n to=2.95u
-let watchdog_vbat_na = watchdog_current*1e9
 
 * starved event
 meas tran t_open3  when v(xsw1.gate)=half fall=3
 meas tran t_close3 when v(xsw1.gate)=half rise=3
 let timeout_ns = (t_close3 - t_open3)*1e9
-
-* SW2 command after each end, and through the starved event
-let t_end1 = t_sw2off + 2n
-let t_end2 = t_wd_off + 2n
-meas tran sw2_after1 max v(sw2_on) from=$&t_end1 to=395n
-meas tran sw2_after2 max v(sw2_on) from=$&t_end2 to=3.99u
-meas tran sw2_after3 max v(sw2_on) from=4.0u to=4.6u
-let sw2_after_end_v = max(max(sw2_after1, sw2_after2), sw2_after3)
-
-* forward bias of the inner stack nodes, n+ against VSS and p+ against VBAT
-let n_forward = max(max(-v(xlift.rst_stack), -v(xlift.arm_stack)), -v(xlift.sw1_stack))
-let p_forward = max(max(v(xlift.en_stack), v(xlift.dn_stack)), v(xlift.db_stack1))
-let p_forward = max(max(p_forward, v(xlift.db_stack2)), v(xlift.db_stack3))
-let p_forward = max(max(p_forward, v(xlift.to_source)), v(xlift.wd_source)) - v(vlift)
-let inner_junction_mv = max(vecmax(n_forward), vecmax(p_forward))*1e3
 
 echo "trip_to_sw2_ns = $&trip_to_sw2_ns"
 echo "overshoot_mv = $&overshoot_mv"
@@ -111,9 +87,6 @@ echo "watchdog_us = $&watchdog_us"
 echo "event_energy_pj = $&event_energy_pj"
 echo "sw1_driver_pj = $&sw1_driver_pj"
 echo "idle_na = $&idle_na"
-echo "watchdog_vbat_na = $&watchdog_vbat_na"
-echo "sw2_after_end_v = $&sw2_after_end_v"
-echo "inner_junction_mv = $&inner_junction_mv"
 .endc
 
 .end

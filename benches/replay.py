@@ -56,13 +56,15 @@ ANCHOR_WAIT = 0.5e-6
 SWING       = 0.8
 LOGIC_RANGE = (-0.25, 1.25)
 
-# wake-up preamble, times from its start
+# wake-up preamble, times from its start; each further zc pulse takes
+# PREAMBLE_PULSE, half of it high
 PREAMBLE_RESET   = 0.2e-6
 PREAMBLE_LEVELS  = 0.3e-6
 PREAMBLE_RELEASE = 0.4e-6
 PREAMBLE_ZC      = (0.6e-6, 0.8e-6, 1.0e-6, 1.2e-6)
-PREAMBLE_CLEAR   = (1.35e-6, 1.45e-6)
-PREAMBLE_LENGTH  = 1.7e-6
+PREAMBLE_PULSE   = 0.4e-6
+PREAMBLE_CLEAR   = (0.15e-6, 0.25e-6)
+PREAMBLE_TAIL    = 0.5e-6
 
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
              "set num_threads=1")
@@ -236,6 +238,13 @@ def logic_vector(data, name, vlogic):
     return value
 
 
+def input_level(data, port, vlogic, instant):
+    """An input's level at an instant of the run."""
+    time = recorded_time(data)
+    value = logic_vector(data, INPUTS[port], vlogic)
+    return bool(np.interp(instant, time, value) > 0.5 * vlogic)
+
+
 def input_drives(data, vlogic):
     """Edges and start level of every input, and each input's usual transition.
 
@@ -383,6 +392,8 @@ class Segment:
     anchor: float
     stop: float
     preamble: bool
+    boost: bool = False
+    nreso: int = 1
     replay_start: float = 0.0
     kept: list = field(default_factory=list)
     cuts: list = field(default_factory=list)
@@ -443,12 +454,15 @@ def plan(data, windows, drives, vlogic):
         if segments and anchor <= segments[-1].stop:
             segments[-1].stop = max(segments[-1].stop, stop)
         else:
-            segments.append(Segment(anchor, stop, preamble))
+            nreso = sum(int(input_level(data, f"nreso_{bit}", vlogic, anchor)) << bit
+                        for bit in range(4))
+            segments.append(Segment(anchor, stop, preamble,
+                                    output_levels(data, vlogic, anchor)["boost"], nreso))
 
     replay_time = 0.0
     for segment in segments:
         if segment.preamble:
-            replay_time += PREAMBLE_LENGTH
+            replay_time += preamble_length(segment)
         segment.replay_start = replay_time
         marks = [segment.anchor] + sorted({d.time for found in drives.values() for d in found
                                            if segment.anchor < d.time <= segment.stop})
@@ -481,9 +495,9 @@ def stimulus(segments, drives, start, usual):
     level = dict(initial)
     for segment in segments:
         if segment.preamble:
-            origin = segment.replay_start - PREAMBLE_LENGTH
+            origin = segment.replay_start - preamble_length(segment)
             level = preamble(played, level, levels_at(drives, start, segment.anchor),
-                             origin, usual)
+                             origin, usual, segment)
         for port, found in drives.items():
             for drive in found:
                 if segment.anchor < drive.time <= segment.stop:
@@ -492,12 +506,27 @@ def stimulus(segments, drives, start, usual):
     return played, initial
 
 
-def preamble(played, level, target, origin, usual):
-    """Reset, then wake the gate netlist with two zc rises, ending at target levels.
+def boost_pulses(segment):
+    """zc pulses after the wake-up that set the boost as the run had it.
 
-    PD and its acknowledge release together. A done pulse then clears the
-    count, open and boost as the event before the window did, so the window
-    starts from the state that the co-simulated logic had.
+    The boost is taken on a falling zc after N_RESO - 1 counted rises, and
+    with N_RESO 1 on the first falling zc after READY, which the wake-up
+    already gives.
+    """
+    return max(segment.nreso, 1) - 1 if segment.boost else 0
+
+
+def preamble_length(segment):
+    return PREAMBLE_ZC[-1] + PREAMBLE_PULSE * (boost_pulses(segment) + 1) + PREAMBLE_TAIL
+
+
+def preamble(played, level, target, origin, usual, segment):
+    """Reset and wake the gate netlist, ending at the run's levels and boost.
+
+    PD and its acknowledge release together, two zc rises wake the sequencer
+    and counted pulses take the boost where the run had it. A done pulse
+    then clears the count and open as the event before the window did, so
+    the window starts from the state that the co-simulated logic had.
     """
     def edge(port, offset, rising):
         played[port].append(Drive(origin + offset, rising, usual[port]))
@@ -512,12 +541,19 @@ def preamble(played, level, target, origin, usual):
             edge(port, PREAMBLE_LEVELS, target[port])
     edge("pd", PREAMBLE_RELEASE, False)
     edge("pd_ack", PREAMBLE_RELEASE, False)
-    pulses = PREAMBLE_ZC if not target["zc"] else PREAMBLE_ZC[:3]
-    for index, offset in enumerate(pulses):
+    for index, offset in enumerate(PREAMBLE_ZC):
         edge("zc", offset, index % 2 == 0)
+    instant = PREAMBLE_ZC[-1]
+    for _ in range(boost_pulses(segment)):
+        edge("zc", instant + 0.5 * PREAMBLE_PULSE, True)
+        edge("zc", instant + PREAMBLE_PULSE, False)
+        instant += PREAMBLE_PULSE
+    if target["zc"]:
+        edge("zc", instant + 0.5 * PREAMBLE_PULSE, True)
+    instant += PREAMBLE_PULSE
     if not target["done"]:
-        edge("done", PREAMBLE_CLEAR[0], True)
-        edge("done", PREAMBLE_CLEAR[1], False)
+        edge("done", instant + PREAMBLE_CLEAR[0], True)
+        edge("done", instant + PREAMBLE_CLEAR[1], False)
     return dict(target)
 
 

@@ -8,10 +8,10 @@ csupply  vbat   0    100n
 vzcdsup  vbat   vzcd 0
 
 * ---------------------------------------------------------------- tank voltage
-* 50 kHz, 0.25 V sine until 300 us, then a slow triangle of +-15 mV for the
+* 50 kHz, 0.25 V sine until 300 us, then a slow triangle of +-30 mV for the
 * static trip points, fed through 100 ohm onto 1 nF
 vsine    sine   0    sin(0 0.25 50k)
-vtri     tri    0    pwl(0 0 300u 0 360u -15m 480u 15m 600u -15m)
+vtri     tri    0    pwl(0 0 300u 0 360u -30m 480u 30m 600u -30m)
 btank    tank   0    v = time < 300u ? v(sine) : v(tri)
 rtank    tank   vc   100
 ctank    vc     0    1n
@@ -21,12 +21,14 @@ ctank    vc     0    1n
 * the bias has restarted long before the first measured crossing at 120 us
 vpd      pdsrc    0  pwl(0 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
 
-* boost from the falling crossing before each rising crossing at 160, 200, 240
-* and 280 us, codes 0 to 3, 1 ns edges through 1 kohm
-vboost   boostsrc 0  pwl(0 0 150u 0 150.001u {vdd} 165u {vdd} 165.001u 0
-+                        190u 0 190.001u {vdd} 205u {vdd} 205.001u 0
-+                        230u 0 230.001u {vdd} 245u {vdd} 245.001u 0
-+                        270u 0 270.001u {vdd} 285u {vdd} 285.001u 0)
+* boost around each rising crossing at 160, 200, 240 and 280 us, codes 0 to
+* 3, from 3 us after the falling crossing before it to 3 us after the one
+* after it, as the sequencer switches it on the falling ZC, with 1 ns edges
+* through 1 kohm
+vboost   boostsrc 0  pwl(0 0 153u 0 153.001u {vdd} 173u {vdd} 173.001u 0
++                        193u 0 193.001u {vdd} 213u {vdd} 213.001u 0
++                        233u 0 233.001u {vdd} 253u {vdd} 253.001u 0
++                        273u 0 273.001u {vdd} 293u {vdd} 293.001u 0)
 vzb0     zb0src   0  pwl(0 0 185u 0 185.001u {vdd} 225u {vdd} 225.001u 0
 +                        265u 0 265.001u {vdd} 300u {vdd} 300.001u 0)
 vzb1     zb1src   0  pwl(0 0 225u 0 225.001u {vdd} 300u {vdd} 300.001u 0)
@@ -45,19 +47,17 @@ cload    zc     0    10f
 
 * ---------------------------------------------------------------- junction monitor
 * largest forward voltage of any junction of the detector: n+ nodes on the
-* substrate (fn), p+ nodes and drawn diodes against VBAT (fp), and the drain
-* of MNIN against its p-well on VC
-bfn0      fn0     0 v = {max(max(max(max(max(-v(xzcd.as), -v(xzcd.boostn)), -v(xzcd.cs)), -v(xzcd.e)), -v(xzcd.f)), -v(xzcd.g))}
-bfn1      fn1     0 v = {max(max(max(max(max(-v(xzcd.gs), -v(xzcd.ks)), -v(xzcd.pdb)), -v(xzcd.pdn)), -v(xzcd.pds)), -v(xzcd.psn))}
-bfn2      fn2     0 v = {max(max(max(max(max(-v(xzcd.vg), -v(xzcd.x)), -v(xzcd.y)), -v(xzcd.ys)), -v(xzcd.z0n)), -v(xzcd.z0s))}
-bfn3      fn3     0 v = {max(max(-v(xzcd.z1n), -v(xzcd.z1s)), -v(zc))}
-bfp0      fp0     0 v = {max(max(max(max(max(v(ibias)-v(vzcd), v(vc)-v(vzcd)), v(xzcd.boostn)-v(vzcd)), v(xzcd.bp)-v(vzcd)), v(xzcd.bs)-v(vzcd)), v(xzcd.d)-v(vzcd))}
-bfp1      fp1     0 v = {max(max(max(max(max(v(xzcd.e)-v(vzcd), v(xzcd.f)-v(vzcd)), v(xzcd.g)-v(vzcd)), v(xzcd.hy)-v(vzcd)), v(xzcd.hy1)-v(vzcd)), v(xzcd.hy2)-v(vzcd))}
-bfp2      fp2     0 v = {max(max(max(max(max(v(xzcd.hy3)-v(vzcd), v(xzcd.hy4)-v(vzcd)), v(xzcd.hy5)-v(vzcd)), v(xzcd.hy6)-v(vzcd)), v(xzcd.hy7)-v(vzcd)), v(xzcd.loadb)-v(vzcd))}
-bfp3      fp3     0 v = {max(max(max(max(max(v(xzcd.loadz0)-v(vzcd), v(xzcd.loadz1)-v(vzcd)), v(xzcd.pdb)-v(vzcd)), v(xzcd.pdp)-v(vzcd)), v(xzcd.pds)-v(vzcd)), v(xzcd.psp)-v(vzcd))}
-bfp4      fp4     0 v = {max(max(max(max(max(v(xzcd.repb)-v(vzcd), v(xzcd.repz0)-v(vzcd)), v(xzcd.repz1)-v(vzcd)), v(xzcd.vg)-v(vzcd)), v(xzcd.x)-v(vzcd)), v(xzcd.y)-v(vzcd))}
-bfp5      fp5     0 v = {max(max(max(max(v(xzcd.z0n)-v(vzcd), v(xzcd.z0p)-v(vzcd)), v(xzcd.z1n)-v(vzcd)), v(xzcd.z1p)-v(vzcd)), v(zc)-v(vzcd))}
-bvfwd     vfwd    0 v = {max(max(max(max(max(max(max(max(max(max(v(fn0), v(fn1)), v(fn2)), v(fn3)), v(fp0)), v(fp1)), v(fp2)), v(fp3)), v(fp4)), v(fp5)), (v(vc)-v(xzcd.d)))}
+* substrate, p+ nodes against VBAT, and n+ nodes in the p-well on VC
+bfj0      fj0     0 v = {max(max(max(max(max(-v(xzcd.as), -v(xzcd.cs)), -v(xzcd.dbs)), -v(xzcd.dla)), -v(xzcd.e)), -v(xzcd.f))}
+bfj1      fj1     0 v = {max(max(max(max(max(-v(xzcd.g), -v(xzcd.gs)), -v(xzcd.ks)), -v(xzcd.lenn)), -v(xzcd.pdb)), -v(xzcd.pdn))}
+bfj2      fj2     0 v = {max(max(max(max(max(-v(xzcd.pds), -v(xzcd.psn)), -v(xzcd.renn)), -v(xzcd.rens)), -v(xzcd.vg)), -v(xzcd.x))}
+bfj3      fj3     0 v = {max(max(max(max(max(-v(xzcd.y), -v(xzcd.ys)), -v(xzcd.zb0n)), -v(xzcd.zb1n)), -v(zc)), v(xzcd.bs)-v(vzcd))}
+bfj4      fj4     0 v = {max(max(max(max(max(v(xzcd.d)-v(vzcd), v(xzcd.das)-v(vzcd)), v(xzcd.dla)-v(vzcd)), v(xzcd.e)-v(vzcd)), v(xzcd.f)-v(vzcd)), v(xzcd.g)-v(vzcd))}
+bfj5      fj5     0 v = {max(max(max(max(max(v(xzcd.hy)-v(vzcd), v(ibias)-v(vzcd)), v(xzcd.lb)-v(vzcd)), v(xzcd.lenn)-v(vzcd)), v(xzcd.lz0)-v(vzcd)), v(xzcd.lz1)-v(vzcd))}
+bfj6      fj6     0 v = {max(max(max(max(max(v(xzcd.pdb)-v(vzcd), v(xzcd.pdp)-v(vzcd)), v(xzcd.pds)-v(vzcd)), v(xzcd.psp)-v(vzcd)), v(xzcd.rb)-v(vzcd)), v(xzcd.renn)-v(vzcd))}
+bfj7      fj7     0 v = {max(max(max(max(max(v(xzcd.rz0)-v(vzcd), v(xzcd.rz1)-v(vzcd)), v(xzcd.vg)-v(vzcd)), v(xzcd.x)-v(vzcd)), v(xzcd.y)-v(vzcd)), v(xzcd.zb0n)-v(vzcd))}
+bfj8      fj8     0 v = {max(max(v(xzcd.zb1n)-v(vzcd), v(zc)-v(vzcd)), v(vc)-v(xzcd.d))}
+bvfwd     vfwd    0 v = {max(max(max(max(max(max(max(max(v(fj0), v(fj1)), v(fj2)), v(fj3)), v(fj4)), v(fj5)), v(fj6)), v(fj7)), v(fj8))}
 
 .options method=gear
 .csparam vdd_c = {vdd}
@@ -94,7 +94,7 @@ meas tran trip_fall  find v(vc) when zcn=0.5 fall=1 td=480u
 * ---------------------------------------------------------------- currents
 meas tran iq         avg izcd from=100u to=140u
 meas tran ibase_neg  avg izcd from=112u to=120u
-meas tran iboost_neg avg izcd from=232u to=240u
+meas tran iboost_neg avg izcd from=234u to=240u
 
 * ---------------------------------------------------------------- output edges
 * falling edge after the falling crossing at 110 us, rising edge after the

@@ -29,9 +29,11 @@ $(BUILD)/seq/cliresa_seq.spice: $(BUILD)/seq/cliresa_seq.v scripts/netlist_to_sp
 # current folder
 $(SEQ_COSIM)/cliresa_seq_cosim.so: benches/cosim/cliresa_seq_cosim.v rtl/cliresa_seq.sv
 	@mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && ngspice -b -- vlnggen $(abspath $^) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
-	@test -s $@
+	@if grep -q '%Error' $(dir $@)vlnggen.log || ! test -s $@; then \
+	  cat $(dir $@)vlnggen.log; echo "vlnggen failed" >&2; exit 1; fi
 
 $(SEQ_COSIM)/cliresa_seq_cosim.spice: $(BUILD)/seq/cliresa_seq.spice scripts/cosim_view.py
 	@mkdir -p $(dir $@)

@@ -24,11 +24,9 @@ module cliresa_seq (
   // event with CLK stopped. The clk-side flops are held clear while open is low.
   logic reset;
   logic event_clear;
-  logic boost_clear;
 
   assign reset       = pd | pd_ack;
   assign event_clear = reset | done;
-  assign boost_clear = event_clear | open;
 
   // ---------------------------------------------------------------- wake
   // The wake pair stops taking zc once ready is set. ready rises within its
@@ -55,40 +53,40 @@ module cliresa_seq (
   // The stages settle within a few ns and are read at the next rising zc.
   logic [3:0] count;
   logic [3:0] target;
-  logic [3:0] early_target;
   logic       count_clock;
   logic       last;
+  logic       stage0, stage1, stage2, stage3;
 
   assign count_clock = zc & ~open;
+  assign count       = {stage3, stage2, stage1, stage0};
 
   always_ff @(posedge count_clock or posedge event_clear)
     if (event_clear)
-      count[0] <= 1'b0;
+      stage0 <= 1'b0;
     else if (ready)
-      count[0] <= ~count[0];
+      stage0 <= ~stage0;
 
-  always_ff @(posedge count[0] or posedge event_clear)
+  always_ff @(posedge stage0 or posedge event_clear)
     if (event_clear)
-      count[1] <= 1'b0;
+      stage1 <= 1'b0;
     else
-      count[1] <= ~count[1];
+      stage1 <= ~stage1;
 
-  always_ff @(posedge count[1] or posedge event_clear)
+  always_ff @(posedge stage1 or posedge event_clear)
     if (event_clear)
-      count[2] <= 1'b0;
+      stage2 <= 1'b0;
     else
-      count[2] <= ~count[2];
+      stage2 <= ~stage2;
 
-  always_ff @(posedge count[2] or posedge event_clear)
+  always_ff @(posedge stage2 or posedge event_clear)
     if (event_clear)
-      count[3] <= 1'b0;
+      stage3 <= 1'b0;
     else
-      count[3] <= ~count[3];
+      stage3 <= ~stage3;
 
   // nreso 0 acts as 1
-  assign target       = 4'd1 - ((nreso == 4'd0) ? 4'd1 : nreso);
-  assign early_target = target + 4'd1;
-  assign last         = (count == target);
+  assign target = 4'd1 - ((nreso == 4'd0) ? 4'd1 : nreso);
+  assign last   = (count == target);
 
   // Timing exception: open is set by zc and cleared asynchronously by done.
   // done stays high until OPEN_BAT has fallen, so a zc edge meeting its release
@@ -100,24 +98,23 @@ module cliresa_seq (
       open <= 1'b1;
 
   // ---------------------------------------------------------------- boost
-  // The boost starts at the rising zc before the decisive one, while zc is
-  // high, because switching the boost legs in while zc is low can pulse the
-  // detector output high and count a false crossing. With nreso 1 every
-  // rising zc is decisive, so the boost then runs for the whole resonance.
+  // The boost switches only on a falling zc, with the detector output low,
+  // where the detector's own switching order pushes its output further low.
+  // It starts on the falling zc before the decisive crossing and stops on
+  // the first falling zc after the decisive one. With nreso 1 every rising
+  // zc is decisive, so the boost then stays on.
   logic boost_hold;
-  logic early;
   logic single;
 
   assign single = (nreso <= 4'd1);
-  assign early  = !single && (count == early_target);
 
-  always_ff @(posedge zc or posedge boost_clear)
-    if (boost_clear)
+  always_ff @(negedge zc or posedge reset)
+    if (reset)
       boost_hold <= 1'b0;
-    else if (ready && early)
-      boost_hold <= 1'b1;
+    else
+      boost_hold <= ready && (single || last);
 
-  assign boost = boost_hold | (ready & single & ~open & ~event_clear);
+  assign boost = boost_hold;
 
   // ---------------------------------------------------------------- delivery
   // The first below sample after lifted is registered comes from an evaluation

@@ -8,9 +8,12 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 set output  [expr {[info exists ::env(SEQ_NETLIST)] ? $::env(SEQ_NETLIST) : "build/seq/cliresa_seq.v"}]
 
 # Clock gates, low-power cells and probes carry extra supply pins or sit idle
-# in the netlist, so neither mapper may pick them.
+# in the netlist, so neither mapper may pick them. Every flop is a dfrtp, with
+# an inverter where it takes a falling edge, because vddl_return forces the
+# power-up state on that cell's storage nodes.
 set dont_use {*__dlclkp* *__sdlclkp* *__lpflow* *__probe* *__clkdly* *__dlygate* \
-              *__dlymetal* *__sdf* *__edf* *__sedf* *__macro* *__conb* *__dfbbn* *__dfbbp*}
+              *__dlymetal* *__sdf* *__edf* *__sedf* *__macro* *__conb* *__dfbbn* *__dfbbp* \
+              *__dfrtn* *__dfxbp* *__dfxtp* *__dfstp* *__dfsbp* *__dfrbp*}
 set dont_use_args {}
 foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 

@@ -144,6 +144,20 @@ module seq_smoke_tb;
     boost_rises++;
   end
 
+  // For nreso above 1 the boost ends on the first falling zc after open
+  int falls_after_open = 0;
+  real t_open = -1.0;
+
+  always @(negedge zc)
+    if (t_open >= 0.0) falls_after_open++;
+
+  always @(negedge boost)
+    if (!(pd | pd_ack) && nreso > 1) begin
+      check($realtime - last_fall < 1.0 && falls_after_open == 1,
+            $sformatf("boost off after %0d falling zc since open", falls_after_open));
+      t_open = -1.0;
+    end
+
   // A stale below is one still high at the edge after lifted was registered
   always @(posedge clk) begin
     sample_eval = eval_time;
@@ -161,12 +175,14 @@ module seq_smoke_tb;
           $sformatf("open on zc %0d, nreso %0d", zc_count, nreso));
     check($realtime - last_rise < 1.0, "open not on a rising zc");
     if (nreso > 1)
-      check(boost_rises == 1 && t_boost - prev_rise < 1.0 && t_boost >= prev_rise,
-            "boost not from the rising zc before");
+      check(boost_rises == 1 && t_boost - last_fall < 1.0 && t_boost >= last_fall &&
+            last_fall > prev_rise, "boost not from the falling zc before");
     else
       check(boost_rises <= 1 && boost_before, "boost not on through the resonance");
+    t_open = $realtime;
+    falls_after_open = 0;
     #1;
-    check(!boost, "boost still high after open");
+    check(boost, "boost low at open");
     zc_count     = 0;
     boost_rises  = 0;
     t_registered  = -1.0;
@@ -194,7 +210,7 @@ module seq_smoke_tb;
     @(posedge open);
     @(negedge done);
     #1;
-    check(!open && !stop && !chg && (!boost || nreso <= 1), "outputs not clear after the event");
+    check(!open && !stop && !chg, "outputs not clear after the event");
   endtask
 
   task automatic power_down;

@@ -63,8 +63,7 @@ WAKE = {
               + pulse(8.0 * US, 9.0 * US),
     "done":   pulse(3.0 * US, 3.05 * US) + pulse(8.5 * US, 8.55 * US),
     "ready":  rise(1.5 * US + DELAY),
-    "boost":  pulse(1.5 * US + DELAY, 2.5 * US + DELAY)
-              + pulse(3.05 * US + DELAY, 8.0 * US + DELAY) + rise(8.55 * US + DELAY),
+    "boost":  rise(2.0 * US + DELAY),
     "open":   pulse(2.5 * US + DELAY, 3.0 * US + DELAY) + pulse(8.0 * US + DELAY,
                                                                8.5 * US + DELAY),
     "chg":    pulse(2.5 * US + DELAY, 3.0 * US + DELAY) + pulse(8.0 * US + DELAY,
@@ -258,7 +257,7 @@ def test_edge_counts_of_a_window():
     first, second = rp.event_windows(data, VLOGIC)
     counts = rp.edge_counts(data, second, VLOGIC)
     assert counts[("zc", True)] == 1 and counts[("zc", False)] == 1
-    assert counts[("open", True)] == 1 and counts[("boost", True)] == 1
+    assert counts[("open", True)] == 1 and counts[("boost", True)] == 0
     assert counts[("ready", True)] == 0
 
 
@@ -269,7 +268,8 @@ def test_window_after_an_event_starts_from_a_preamble():
     (segment,) = segments
     assert segment.preamble
     assert segment.anchor == pytest.approx(3.05 * US + rp.ANCHOR_WAIT, abs=1 * NS)
-    assert segment.replay_start == rp.PREAMBLE_LENGTH
+    assert segment.boost and segment.nreso == 1
+    assert segment.replay_start == rp.preamble_length(segment)
 
     # the quiet stretch before the zc rise at 5 us is cut
     assert len(segment.cuts) == 1
@@ -292,7 +292,7 @@ def test_second_window_is_reset_and_woken_again():
     segments, length = rp.plan(data, [(0.0, 3.3 * US), WINDOW], drives, VLOGIC)
     assert [segment.preamble for segment in segments] == [False, True]
     first, second = segments
-    assert second.replay_start == pytest.approx(first.replay_stop() + rp.PREAMBLE_LENGTH)
+    assert second.replay_start == pytest.approx(first.replay_stop() + rp.preamble_length(second))
 
     played, initial = rp.stimulus(segments, drives, start, usual)
     origin = first.replay_stop()
@@ -301,6 +301,25 @@ def test_second_window_is_reset_and_woken_again():
     assert played["pd"][2].time == pytest.approx(origin + rp.PREAMBLE_RELEASE)
     zc = [d for d in played["zc"] if origin < d.time < second.replay_start]
     assert [d.rising for d in zc] == [False, True, False, True, False]
+
+
+def test_preamble_takes_the_boost_on_counted_pulses():
+    # With N_RESO 4 the boost comes on the falling zc after the third counted
+    # rise, and the done pulse that follows clears the count and open
+    segment = rp.Segment(50 * US, 60 * US, True, True, 4)
+    level = {port: False for port in rp.INPUTS}
+    level.update(pd=True, pd_ack=True)
+    target = dict(level, pd=False, pd_ack=False, nreso_2=True)
+    played = {port: [] for port in rp.INPUTS}
+    usual = {port: 1 * NS for port in rp.INPUTS}
+    rp.preamble(played, level, target, 0.0, usual, segment)
+    zc = played["zc"]
+    assert [d.rising for d in zc] == [True, False] * 5
+    assert zc[-1].time == pytest.approx(rp.PREAMBLE_ZC[-1] + 3 * rp.PREAMBLE_PULSE)
+    assert [d.rising for d in played["done"]] == [True, False]
+    assert played["done"][0].time > zc[-1].time
+    assert played["done"][-1].time < rp.preamble_length(segment)
+    assert rp.preamble_length(rp.Segment(0.0, 1.0, True, False, 4)) < rp.preamble_length(segment)
 
 
 def test_window_from_the_start_has_no_preamble():
