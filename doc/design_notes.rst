@@ -25,8 +25,10 @@ the fix now in the design or the benches.
 1.3 PMOS mirror ratios
    pfet_g5v0d10v5 has a strong narrow-width effect at nanoamps: W 1 gave
    6 nA where W 2 gave 5 nA, and wider legs gave less than their ratio.
-   Every ZCD mirror is now built from identical W 2, L 8 unit devices, one
-   instance each.
+   Every ZCD mirror is now built from identical W 2, L 8 unit devices. The
+   units of a leg are one instance with ``mult``, which the kit's mismatch
+   model scales by, and which a receiver run evaluates once; folding them
+   left zcd_delay's quiescent current at 21.80 nA.
 
 1.4 No model for very long PMOS
    A PMOS of L 80 failed with "could not find a valid modelname", since the
@@ -57,6 +59,48 @@ the fix now in the design or the benches.
    receiver VC has a low-resistance DC path through the coil, so the effect
    is negligible there. It is recorded because a bench that feeds VC through
    a large resistance will show it.
+
+1.9 False crossing from the boost switching
+   The count took extra zc edges after an event. The boost changed the
+   replica current and the load current together, but VG follows the
+   replica through a few nA and settles over about 2 us, while the load
+   steps at once. At the end of the boost the input device therefore drew
+   more than the load for about 2 us and pulled D low with VC at +31 mV,
+   and ZC fell and rose again. The boost now switches only on a falling zc,
+   with ZC low, and the load legs follow the replica legs by about 2 us
+   through a starved delay (MPDA, MNDCAP, MPDB), so every imbalance pushes
+   D further low. The sequencer starts the boost on the falling zc before
+   the decisive crossing and stops it on the first falling zc after it.
+
+1.10 ZC edge at power-down release
+   D was parked at VBAT in power-down, which is the state of a positive VC.
+   When PD fell with VC negative, the chain passed that state on before VG
+   had risen, and ZC rose for about 0.5 us (twice in each zcd_count case).
+   D is now held on VC by MNPDD in MNIN's own p-well, so the junction stays
+   at zero while the tank rings, and the clamp lets go only once VG carries
+   the replica current (MPPDD2, MNPDDV).
+
+1.11 ZCD drain with VDDL absent
+   With VDDL absent the up-shifters put BOOST_BAT and both ZBIAS lines at
+   VBAT. The park devices of the replica boost legs then drove VBAT through
+   the closed boost switches into VG, which the power-down device held low:
+   122 uA at ff_hot. The boost enables are now NANDs with PDB, and the
+   drain with VDDL absent is 4.35 nA at ff_hot (standby).
+
+1.12 Falling crossing at base current
+   At base current the ZCD followed a falling crossing about 6 us late, so
+   the small first swing after an event with V_err at -50 mV was lost in
+   zcd_count. Two units on E's pull-up (MPGAIN) and three on G's (MPBL)
+   brought that to about 5 us at tt and all nine zcd_count cases to zero
+   errors at tt and ff_hot. A pull-up on E gated by D itself, tried next,
+   made every receiver run take over 500 s, because the solver needed about
+   50 Newton iterations a time point with that stage biased between its
+   rails. It was taken out. ss_cold still misses three edges.
+
+1.13 Wire loads on the ZCD
+   The ZCD had no estimated wire loads, and in zcd_count a single time
+   point of ZC fell to 0 V and back in one case. Every net now carries 1 to
+   5 fF to VSS.
 
 2. StrongARM, lift detector and switches
 ----------------------------------------
@@ -90,6 +134,28 @@ the fix now in the design or the benches.
 2.6 Stale measures in block benches
    A failed measure keeps its old value, which once gave a watchdog of
    0.37 ns. Edges are now searched after the start-up transients.
+
+2.7 StrongARM decisions at the wrong level
+   With a tail of W 1, L 0.5 at VBAT the input pair ran at about 2.5 V of
+   overdrive, both drains fell almost together and the latch's own
+   asymmetry decided. At ss_cold the output toggled along a monotonic ramp,
+   and in the receiver the detector said below with VSW 114 mV above VBAT.
+   The tail is now W 0.42, L 4, which keeps the pair near weak inversion,
+   and the threshold comes from the width ratio of the pair (1.56 against
+   2 um). vdet_offset gives 21.9, 20.5 and 25.5 mV at tt, ss_cold and
+   ff_hot. The clock shifter holds the core in reset with VDDL absent, and
+   the output latch has no stacked inner nodes. The comparison costs
+   0.46 pJ at tt against 0.3 pJ budgeted, and decides in 6.5 ns at ss_cold
+   against 5 ns.
+
+2.8 Rebuilt lift detector not taken
+   A lift detector rebuilt with two-high stacks (59 devices) mended the
+   stack kicks (worst junction of the cell 191 mV), the SW2 re-pulse at the
+   end of an event and the crowbar of the watchdog ramp in lift_delay. In
+   the receiver it took about 40,000 Newton iterations for each event's
+   delivery, against about 6,000 for the first build, and a three-event run
+   about 500 s. The first build stays until the cause is found, so the
+   junction row keeps its armg_stack2 fault.
 
 3. Sequencer and level shifters
 -------------------------------
@@ -130,7 +196,32 @@ the fix now in the design or the benches.
    With VBAT up and VDDL absent, the StrongARM's clock shifter sits at a
    balanced point (2.5 V at tt) in the operating point and the receiver
    draws 77 uA at tt and 137 uA at ff_hot. The shifter has no default state
-   when both of its inputs are low. This is open and listed.
+   when both of its inputs are low. A device that is always off lifts a
+   sense node without VDDL and holds the core's clock low (note 2.7). The
+   rest of that drain came from the ZCD (note 1.11).
+
+3.8 Count that clocks fewer flip-flops
+   Eight flip-flops were clocked by zc, 0.18 pC on each rising and 0.20 pC
+   on each falling edge. The count is now a ripple counter that counts
+   down from zero, with its first stage on zc gated by open, and the wake
+   pair stops taking zc once READY is set. The gate netlist on extracted
+   cells then drew 0.17 to 0.26 pC on a rising zc (one to four stages
+   toggling) and 0.06 pC on a falling one. In the tt cycle run the logic's
+   share of quiescent power fell from 36 to 20 nW.
+
+3.9 Stale co-simulation library
+   Verilator refused the first ripple counter, whose stages were bits of
+   one vector driven from different clocks, but ngspice's vlnggen still
+   exited 0, so two receiver runs co-simulated the previous RTL against a
+   new gate netlist. Each stage is now its own signal, and the build
+   removes the library first and fails when vlnggen's log holds an error.
+
+3.10 One flip-flop cell
+   The boost flip-flop takes a falling zc, and Yosys mapped it onto
+   dfrtn_1, whose storage nodes vddl_return does not force. dfrtn and the
+   other flip-flop cells are now excluded, so every flip-flop is a dfrtp_1
+   (with an inverter on a falling clock), and vddl_return forces all of
+   them from a list generated from the gate netlist.
 
 4. Receiver benches
 -------------------
@@ -171,10 +262,11 @@ the fix now in the design or the benches.
    With the boost started at the falling crossing, the ZCD output pulsed
    high for a few nanoseconds as the boost legs switched in while the output
    was low, and the sequencer counted the pulse as the decisive crossing.
-   SW1 then opened near the negative peak of VC. The boost now starts at the
-   rising crossing before the decisive one, while the output is high, and
-   runs for one full cycle. This costs about 1.8 pJ an event more than the
-   plan.
+   SW1 then opened near the negative peak of VC. The boost was then started
+   at the rising crossing before the decisive one, while the output was
+   high, for one full cycle, which cost about 1.8 pJ an event more than the
+   plan and still pulsed the output when it ended (note 1.9). The ordered
+   switching of note 1.9 replaced it.
 
 4.6 Named parameters
    ``pi`` is not defined in ngspice parameter expressions, and a parameter
@@ -273,3 +365,42 @@ the fix now in the design or the benches.
    matched the co-simulated outputs within 0.9 ns. The replay deck sets
    that option. Flat PWL corners after each input edge, tried first, held
    the state in one case and not in another.
+
+4.17 One replayed event
+   The replay of one event of each kind took 88 s of a 155 s three-event
+   run at tt, because faulty events differed. The replay now runs the
+   first measured event and stands it in for the others, edge by edge on
+   zc, lifted, done and the power-down pair. The clock and the comparator's
+   decisions are left out of that match, because the free-running clock's
+   phase moves their count from event to event. An event of another course
+   takes the replayed event's energy over its window, the difference in
+   length charged at the leakage.
+
+4.18 Replay start with the boost on
+   The boost now lasts past the event, so the instant after done where
+   the replay starts can have it set. The wake-up preamble then plays
+   N_RESO - 1 counted zc pulses, and the boost is taken on the falling edge
+   after them, before the done pulse clears the count. Without it the
+   replay had no known starting point and ran the whole receiver run.
+
+4.19 Solver and input loads
+   KLU factors the receiver's matrix in about half the time (factor and
+   solve 16 s against 9 s in a tt run) and gives the same calibration. The
+   co-simulated view loaded each input with a kit inverter sized to its
+   fanout, 88 transistors in all. Each input now drives one inv_1 and a
+   capacitor for the rest of the fanout's pin capacitance from the kit's
+   typical Liberty file.
+
+4.20 Figures of a faulty receiver
+   With the count fault still in the ZCD, the same tt run went from 1 to 2
+   good events and from 222 to 363 nW of quiescent power when only KLU,
+   folded units and the new input loads changed it, because the chatter
+   decided which edges were counted. Such figures were not compared
+   between builds until the count was right.
+
+4.21 Maximum step of a working receiver
+   At a 1 us maximum step the tt run took 62 s instead of 83 s, and the
+   energy into the coil port over the measured events came out at 328 pJ
+   instead of 302 pJ and into the battery at 72 pJ instead of 60 pJ. The
+   deck keeps 500 ns.
+

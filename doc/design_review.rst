@@ -235,3 +235,71 @@ marked *to come* belongs to a part that is not built yet and stands in
      - *to come*: ``vdet_offset`` threshold as a current at every corner;
        ``cycle`` charge_return row with samples at every corner
 
+
+4. Repairs from the full receiver runs
+--------------------------------------
+
+The first receiver runs that measured every row showed the faults below.
+Each is kept as a case with the run that shows it mended, or the reason
+that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The ZCD's output fell and rose again while VC was held positive after
+       an event, as the boost ended, and the count took the second edge, so
+       events came after three tank cycles instead of four.
+     - fails function
+     - The boost switches only on a falling zc, with the replica legs
+       leading the load legs by about 2 us (design notes 1.9).
+     - ``zcd_count`` (row zcd_count, nine residue cases at three corners);
+       ``cycle`` at tt (good_events)
+   * - 19
+     - ZC rose at the release of power-down with VC negative.
+     - counts a false wake edge
+     - D is held on VC until VG carries the replica current.
+     - ``zcd_count`` (release_rises in its log)
+   * - 20
+     - With VDDL absent the receiver drew 122 uA at ff_hot.
+     - fails standby_novddl
+     - The ZCD's boost enables include PD, and the StrongARM's clock shifter
+       holds the core in reset.
+     - ``standby`` at ff_hot (row standby_novddl)
+   * - 21
+     - The StrongARM decided below with VSW 114 mV above VBAT, and its
+       threshold went from +21 mV at tt to -26 mV at ss_cold.
+     - fails charge return and efficiency
+     - A limited tail and a width-ratio threshold (design notes 2.7).
+     - ``vdet_offset`` at tt, ss_cold and ff_hot (threshold_mv)
+   * - 22
+     - Eight flip-flops clocked by zc drew 0.38 pC a tank cycle from VDDL.
+     - costs about 33 nW of quiescent power
+     - A ripple count and a wake pair that stops after READY.
+     - ``cycle`` at tt (quiescent_logic_nw, logic_energy_pj)
+   * - 23
+     - Stack nodes of the lift detector go past ground by about 0.7 V when
+       SW2 opens, and SW2_ON_BAT pulses again at the end of an event.
+     - fails junction
+     - Open. A rebuilt lift detector mends both in lift_delay but makes a
+       receiver run take about 500 s (design notes 2.8).
+     - ``cycle`` (vfwd_mv and the junction named); row junction pending
+   * - 24
+     - zcd_delay printed a negative hysteresis at ff_hot.
+     - chatter at ff_hot
+     - The hysteresis current is a two-device stack of W 0.42, L 20 that is
+       switched in while ZC is high.
+     - ``zcd_delay`` at ff_hot (hysteresis_mv positive)
+   * - 25
+     - The lift detector's VBAT current was about -4 uA during a watchdog
+       event in a receiver run.
+     - an energy figure of the wrong sign
+     - Open. lift_delay with a watchdog case and a reversing coil current
+       gives a positive current, so the receiver case is not reproduced.
+     - not yet covered

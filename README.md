@@ -44,59 +44,64 @@ synthesised by Yosys onto sky130_fd_sc_hd.
 
 The sequencer has two simulation views. In the receiver runs (`cycle`,
 `wakeup`, `standby`) its RTL runs in Verilator inside an ngspice d_cosim
-instance, with kit inverters loading its inputs and kit buffers driving its
-outputs, all on transistors. After each `cycle` transient the recorded
-logic inputs are replayed into the gate netlist on transistors (the kit's
-extracted cells), whose VDDL energy is charged to the receiver. The replay
-must reproduce every output edge of the co-simulated run within 5 ns, or the
-run fails as unmeasurable. `vddl_return` keeps the gate netlist on
+instance, with a kit inverter and the rest of the fanout's pin capacitance
+loading each input and kit buffers driving its outputs, all on transistors.
+After each `cycle` transient the recorded logic inputs of the first
+measured event are replayed into the gate netlist on transistors (the
+kit's extracted cells), and that event's VDDL energy stands in for every
+measured event. The replay must reproduce every output edge of the
+co-simulated event within 5 ns, or the run fails as unmeasurable. `vddl_return` keeps the gate netlist on
 transistors, because it tests the flip-flops' power-up states. Both views
 pass the same sequencer smoke test.
 
 ## 2. Results
 
 Each row of the specification is listed below with its limit, its worst
-figure over the corners that it names and the corner where that figure
-occurs. Every figure comes from the schematic netlists (no layout is drawn
+figure over the corners that it names, the corner where that figure occurs
+and the typical corner's figure. Every figure comes from the schematic netlists (no layout is drawn
 yet), on transistors, in the CI run of `make setup test` (`signoff run
 signoff/cliresa.toml`) on this commit's code. The receiver rows come from
 the `cycle` command bench, whose transient co-simulates the sequencer and
 whose logic energy is the gate netlist's, replayed on transistors.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| function_typical (good events) | at least 3 | 1 | tt | open |
-| function, every corner | at least 3 | 1 | every corner | open |
-| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | -5.3 % | tt | open |
-| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -1028 pJ (tt -111, ss_cold +17) | ff_hot | open |
-| V_err, mean plus 3 sigma | within 50 mV | not computed, 1 of 30 samples unmeasurable; spread about 350 mV at 3 sigma | every corner | open |
-| charge returned, mean plus 3 sigma | at most 5 % | not computed, 1 of 30 samples unmeasurable; ss_cold 17 % | every corner | open |
-| wake-up | at most 200 us | 5.54 us | ss_cold | met |
-| power-down drain | at most 10 nA | 5.56 nA | ff_hot | met |
-| quiescent power, both rails | at most 300 nW | 222 nW | tt | met |
-| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 909 mV | ss_cold | open |
-| bias start-up | at most 200 us | 70.1 us | ss_cold | met |
-| bias loop gain | at most -6 dB | -8.14 dB | ss_cold | met |
-| model agreement | at most 10 % | model not built | | open |
-| sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | open |
-| drain with VDDL absent (own row) | at most 10 nA | 122 uA | ff_hot | open |
-| VDDL return, junction (own row), both forced states | at most 200 mV | 128 mV | ss_cold | met |
-| VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | met |
+| Row | Limit | Worst figure | Corner | tt figure | Status |
+|---|---|---|---|---|---|
+| function_typical (good events) | at least 3 | 3 | tt | 3 | met |
+| function, every corner | at least 3 | 1 (ss_cold 3) | ff_hot | 3 | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 15.1 % | tt | 15.1 % | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -9294 pJ (ss_cold +81.3) | ff_hot | +15.8 pJ | open |
+| V_err, mean and 3 sigma | within 50 mV | -564 to +434 mV (ss_cold +41 to +98) | ff_hot | +11 to +108 mV | open |
+| charge returned, mean plus 3 sigma | at most 5 % | 12,658 % (ss_cold 12.4 %) | ff_hot | 8.8 % | open |
+| wake-up | at most 200 us | 27.0 us | ss_cold | 26.6 us | met |
+| power-down drain | at most 10 nA | 4.76 nA | ff_hot | row at ff_hot only | met |
+| quiescent power, both rails | at most 300 nW | 258 nW | tt | 258 nW | met |
+| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 733 mV | ss_cold | 667 mV | open |
+| bias start-up | at most 200 us | 70.1 us | ss_cold | 61.4 us | met |
+| bias loop gain | at most -6 dB | -8.14 dB | ss_cold | -8.25 dB | met |
+| model agreement | at most 10 % | model not built | | | open |
+| sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | | open |
+| drain with VDDL absent (own row) | at most 10 nA | 4.35 nA | ff_hot | row at ff_hot only | met |
+| VDDL return, junction (own row), both forced states | at most 200 mV | 129 mV | ss_cold | 129 mV | met |
+| VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | 0 | met |
+| ZCD count over event residues (own row) | 0 edges | 3 (ff_hot 0) | ss_cold | 1 | open |
 
-The stretch row at 1.0 uW, N_RESO 10 gives -371 pJ at tt, and the model's
+The stretch row at 1.0 uW, N_RESO 10 gives -154 pJ at tt, and the model's
 stretch row is not run. The typical run's quiescent power divides as
 follows (static draw of each block over the resonance windows, and the
-replayed logic's mean): ZCD 52 nW, logic 36 nW, bias 30 nW, lift detector
-6 nW, SW1 cell 4 nW, every other block under 1 nW. The rest of the
-222 nW is switching charge in the shifters and the ZCD boost.
+replayed logic's mean): ZCD 56 nW, bias 30 nW, logic 20 nW, lift detector
+6 nW, every other block under 1 nW (the SW1 cell's median reads -4 nW). The
+rest of the 258 nW is switching charge in the shifters and the ZCD boost.
 
-The receiver rows are missed because of circuit faults that the full runs
-show: the ZCD chatters near its crossings and the count takes the chatter
-for crossings, lifts fail and VSW rings below ground, the StrongARM decides
-late or early, and gate edges kick stack nodes past their rails. Open rows
-and parts stand in `signoff/pending` with their figures. The design review
-of the plan and its cover are in `doc/design_review.rst`, and the failures
-met while building are in `doc/design_notes.rst`.
+The count is right at tt and ss_cold. At ff_hot the events still fail:
+some mismatch samples draw microwatts in the resonance windows and return
+many times the charge that they deliver, and V_err reaches half a volt.
+The ZCD follows a falling crossing about 5 us late at base current, which
+misses the small first swing after an event in one ss_cold case of
+`zcd_count`. The lift detector still kicks a stack node past ground when
+SW2 opens, so every junction run misses its row. Open rows and parts stand
+in `signoff/pending` with their figures. The design review of the plan and
+its cover are in `doc/design_review.rst`, and the failures met while
+building are in `doc/design_notes.rst`.
 
 ## 3. Tools and commands
 
@@ -126,27 +131,29 @@ three settings that the design notes record. `set xtrtol=7` keeps ngspice from
 lowering `trtol` to 1 for the whole circuit when XSPICE devices are present.
 `build/bench/diodes.ngs` clears the series resistance of the kit's junction
 diodes, whose near-zero value left the matrix ill-conditioned. The cycle
-deck holds its step near 35 ns over each decisive crossing and stops 2 us
-after the last measured event. The replay and `vddl_return` simulate the
-gate netlist on transistors at `reltol=1e-4`, because at the default its
-flip-flops changed state without a clock edge.
+deck factors its matrix with KLU, holds its step near 35 ns over each
+decisive crossing and stops 2 us after the last measured event. The replay
+and `vddl_return` simulate the gate netlist on transistors at
+`reltol=1e-4`, because at the default its flip-flops changed state without
+a clock edge.
 
 The following table gives the run times measured in that CI run (ngspice
-45, one thread a run, 8 cores shared by the runs).
+45, one thread a run, 8 cores shared by the runs), and for the tt cycle run
+also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 154 s: transient 60 s, replay 94 s (155 s alone on the idle machine) |
-| `cycle` at 1.5 uW, N_RESO 10, ten events | 577 to 760 s |
-| `vddl_return`, one forced state at one corner | 6.7 to 7.4 min |
-| block benches (bias, ZCD, StrongARM, lift, shifters) | 3 to 35 s each |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 32.6 min on 8 cores, 221 CPU-minutes |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 135 s in CI; 114 s alone: transient 78 s, replay 36 s |
+| `cycle` at 1.5 uW, N_RESO 10, ten events | 353 to 411 s |
+| `vddl_return`, one forced state at one corner | 8.6 to 9.4 min |
+| `zcd_count`, nine residue cases at one corner | about 75 s |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 24.8 min on 8 cores, about 172 CPU-minutes |
 
-The tt cycle run misses its budget of 90 s. Its events differ from one
-another because of the count fault, so the replay runs three kinds of
-event where one would serve a working receiver. The whole CI misses its aim
-of 30 minutes by 2.6 minutes, and its 221 CPU-minutes leave little margin
-under the 240 that a 2-core machine has within CI's 120-minute limit.
+The tt cycle run misses its budget of 90 s. With a working count the run
+is longer than before (four tank cycles an event instead of three, 330 us
+of receiver time) and its transient holds about 3,450 time points. The
+whole CI is within its aim of 30 minutes on 8 cores and within the 240
+CPU-minutes that a 2-core machine has.
 
 ## 4. Repository
 
