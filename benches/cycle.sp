@@ -83,7 +83,8 @@ revents events_stop 0 1meg
 
 * ---------------------------------------------------------------- decisive crossing
 * The solver steps over the detector's edges in one step of up to 500 ns,
-* which would add up to 37 mV to V_err. From 18 us after BOOST rises until
+* which would add up to 37 mV to V_err. BOOST rises on the falling zc, about
+* 5 us before the decisive crossing at tt. From 2 us after BOOST rises until
 * CHG rises, a dummy node that needs steps of about 35 ns spans the decisive
 * crossing.
 afine_in   [xdut.boost chg] [fine_boost fine_chg] events_adc
@@ -94,7 +95,7 @@ afine_out  [fine_on] [fine] events_dac
 rfine fine 0 1meg
 bfine fine_ring 0 v={v(fine) > 0.5 ? sin(6.283185307*2Meg*time) : 0}
 cfine fine_ring 0 1n
-.model fine_delay d_buffer(rise_delay=18u fall_delay=1n)
+.model fine_delay d_buffer(rise_delay=2u fall_delay=1n)
 .model fine_and   d_and
 
 * ---------------------------------------------------------------- saved vectors

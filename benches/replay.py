@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from collections import Counter, namedtuple
 from dataclasses import dataclass, field
@@ -13,6 +14,9 @@ import numpy as np
 
 import spice_run
 from cycle_measure import MeasureError, read_raw
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import seq_states  # noqa: E402
 
 # ---------------------------------------------------------------- pins
 # gate netlist port and the receiver run's vector that recorded it
@@ -55,6 +59,13 @@ TIME_STEP   = 1e-9
 ANCHOR_WAIT = 0.5e-6
 SWING       = 0.8
 LOGIC_RANGE = (-0.25, 1.25)
+
+# flip-flop outputs after done with READY high and no zc rise since, the
+# boost taken from the run; a replay that starts there sets them by .ic
+ANCHOR_STATE = {"woken": True, "ready": True, "stage0": False, "stage1": False,
+                "stage2": False, "stage3": False, "open": False, "stop": False,
+                "lifted_meta": False, "lifted_sync": False}
+FORCED_SETTLE = 0.2e-6
 
 # wake-up preamble, times from its start; each further zc pulse takes
 # PREAMBLE_PULSE, half of it high
@@ -394,6 +405,7 @@ class Segment:
     preamble: bool
     boost: bool = False
     nreso: int = 1
+    forced: bool = False
     replay_start: float = 0.0
     kept: list = field(default_factory=list)
     cuts: list = field(default_factory=list)
@@ -441,8 +453,12 @@ def anchor_before(data, drives, vlogic, start):
     return float(time[0]), False
 
 
-def plan(data, windows, drives, vlogic):
-    """Segments covering the windows, and the replay's length."""
+def plan(data, windows, drives, vlogic, force=False):
+    """Segments covering the windows, and the replay's length.
+
+    With force, a first segment that starts after an event starts from
+    flip-flop states set by .ic instead of a wake-up preamble.
+    """
     time = recorded_time(data)
     if not windows:
         raise MeasureError("no window to replay")
@@ -459,8 +475,16 @@ def plan(data, windows, drives, vlogic):
             segments.append(Segment(anchor, stop, preamble,
                                     output_levels(data, vlogic, anchor)["boost"], nreso))
 
+    # States set by .ic take far fewer time points than a wake-up preamble,
+    # and .ic acts at the start of the replay only.
+    if force and segments[0].preamble:
+        segments[0].preamble = False
+        segments[0].forced = True
+
     replay_time = 0.0
     for segment in segments:
+        if segment.forced:
+            replay_time += FORCED_SETTLE
         if segment.preamble:
             replay_time += preamble_length(segment)
         segment.replay_start = replay_time
@@ -488,6 +512,8 @@ def stimulus(segments, drives, start, usual):
     """Replay-time edges of every input, and the level each starts from."""
     played = {port: [] for port in INPUTS}
     initial = dict(start)
+    if segments[0].forced:
+        initial = levels_at(drives, start, segments[0].anchor)
     if segments[0].preamble:
         initial = levels_at(drives, start, segments[0].anchor)
         initial.update(pd=True, pd_ack=True, zc=False)
@@ -578,7 +604,45 @@ def ports_of(gates):
     raise MeasureError(f"no subcircuit {SUBCIRCUIT} in {gates}")
 
 
-def write_deck(path, header, netlist, gates, played, initial, vlogic, stop):
+def storage_nodes(netlist):
+    """Whether the cell netlist names the flip-flop's storage nodes as forced.
+
+    The kit's extracted dfrtp_1 does; its plain netlist names them with a
+    trailing '#', which .ic cannot reach, and the replay then wakes the
+    gate netlist through a preamble instead.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt {seq_states.FLOP_CELL}\b.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        return False
+    names = (seq_states.SLAVE, seq_states.SLAVE_BAR, seq_states.MASTER, seq_states.MASTER_BAR)
+    return all(re.search(rf"(?<![\w#]){name}(?![\w#])", found.group(0)) for name in names)
+
+
+def forced_state(gates, segment, vlogic):
+    """.ic lines that set every flip-flop to the state the run had at the anchor."""
+    state = dict(ANCHOR_STATE, boost=segment.boost)
+    try:
+        flops = seq_states.read_flops(gates)
+    except seq_states.NetlistError as error:
+        raise MeasureError(str(error)) from error
+    lines = []
+    for flop in flops:
+        name = flop.output.rsplit(".", 1)[-1]
+        if name not in state:
+            raise MeasureError(f"no known state for the flip-flop driving {name}")
+        high = vlogic if state[name] else 0.0
+        low = vlogic - high
+        node = f"xseq.{flop.instance}"
+        lines.append(f".ic v({node}.{seq_states.SLAVE})={high:.6g} "
+                     f"v({node}.{seq_states.SLAVE_BAR})={low:.6g} "
+                     f"v({node}.{seq_states.MASTER})={high:.6g} "
+                     f"v({node}.{seq_states.MASTER_BAR})={low:.6g}")
+    return lines
+
+
+def write_deck(path, header, netlist, gates, played, initial, vlogic, stop, forced=()):
     ports = ports_of(gates)
     expected = ["VDDL", "VSS"] + list(INPUTS) + list(OUTPUTS)
     if sorted(ports) != sorted(expected):
@@ -627,6 +691,11 @@ def write_deck(path, header, netlist, gates, played, initial, vlogic, stop):
         corners = " ".join(f"{t:.12g} {v:.6g}" for t, v in pwl(played[port], initial[port],
                                                                  vlogic))
         lines.append(f"vin_{port} {port} 0 pwl({corners})")
+
+    if forced:
+        lines += ["", "* ---------------------------------------------------------------- start state",
+                  "* every flip-flop as the co-simulated logic had it where the replay starts"]
+        lines += list(forced)
 
     lines += [
         "",
@@ -689,16 +758,18 @@ def replay(data, windows, header, netlist, gates, folder, vlogic, timeout=600):
     if not vlogic > 0:
         raise MeasureError(f"logic supply of {vlogic} V")
     drives, start, usual = input_drives(data, vlogic)
-    segments, length = plan(data, windows, drives, vlogic)
     for path in (header, netlist, gates):
         if not Path(path).is_file():
             raise MeasureError(f"{path} not found")
+    segments, length = plan(data, windows, drives, vlogic, storage_nodes(netlist))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     played, initial = stimulus(segments, drives, start, usual)
     stop = length + SETTLE + QUIET
-    write_deck(folder / "replay.sp", header, netlist, gates, played, initial, vlogic, stop)
+    forced = forced_state(gates, segments[0], vlogic) if segments[0].forced else ()
+    write_deck(folder / "replay.sp", header, netlist, gates, played, initial, vlogic, stop,
+               forced)
     seconds, log = spice_run.run(folder, "replay.sp", "replay.raw", SPICEINIT, timeout)
 
     # replayed waveforms

@@ -404,3 +404,25 @@ the fix now in the design or the benches.
    instead of 302 pJ and into the battery at 72 pJ instead of 60 pJ. The
    deck keeps 500 ns.
 
+4.22 Fine-step window after the boost change
+   The dummy node that holds the step near 35 ns over the decisive crossing
+   was switched on 18 us after BOOST rose, which was 2 us before the
+   crossing while the boost started a whole cycle early. With the boost on
+   the falling zc, about 5 us before the crossing, the window opened after
+   the event and ran on to the next one, about 900 time points in a tt run,
+   and the decisive crossings themselves were taken in long steps (V_err
+   read 38.6 mV, and 49.8 mV once the window was in place). The window now
+   opens 2 us after BOOST rises.
+
+4.23 Replay started from forced states
+   The wake-up preamble took about 600 of the replay's 1,500 time points.
+   The first replayed window starts where the co-simulated state is known
+   (READY high, count and open clear, the boost as the run had it), so the
+   replay now sets every flip-flop there by .ic on the storage nodes of the
+   kit's extracted dfrtp_1 and starts 0.2 us later. The logic energy of the
+   tt run stayed at 11.28 pJ, the outputs matched within 0.65 ns, and the
+   replay took 22 s instead of 38 s. The three-event tt run then took 76 s
+   on one thread on the idle machine (transient 55 s). With the kit's plain
+   cell netlists, whose storage nodes cannot be named, the replay keeps the
+   preamble.
+

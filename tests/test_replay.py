@@ -261,17 +261,17 @@ def test_edge_counts_of_a_window():
     assert counts[("ready", True)] == 0
 
 
-def test_window_after_an_event_starts_from_a_preamble():
+def test_first_window_after_an_event_starts_from_forced_states():
     data = record(STOP, WAKE)
     drives, start, usual = rp.input_drives(data, VLOGIC)
-    segments, length = rp.plan(data, [WINDOW], drives, VLOGIC)
+    segments, length = rp.plan(data, [WINDOW], drives, VLOGIC, force=True)
     (segment,) = segments
-    assert segment.preamble
-    assert segment.anchor == pytest.approx(3.05 * US + rp.ANCHOR_WAIT, abs=1 * NS)
+    assert segment.forced and not segment.preamble
     assert segment.boost and segment.nreso == 1
-    assert segment.replay_start == rp.preamble_length(segment)
+    assert segment.anchor == pytest.approx(3.05 * US + rp.ANCHOR_WAIT, abs=1 * NS)
+    assert segment.replay_start == rp.FORCED_SETTLE
 
-    # the quiet stretch before the zc rise at 5 us is cut
+    # the quiet stretch before the zc rise at 8 us is cut
     assert len(segment.cuts) == 1
     cut_start, cut_stop = segment.cuts[0]
     assert cut_start == pytest.approx(segment.anchor + rp.SETTLE + rp.QUIET)
@@ -281,9 +281,49 @@ def test_window_after_an_event_starts_from_a_preamble():
     assert back == pytest.approx(instants, abs=1e-12)
 
     played, initial = rp.stimulus(segments, drives, start, usual)
-    assert initial["pd"] and initial["nreso_0"] and not initial["zc"]
+    assert not initial["pd"] and initial["nreso_0"] and not initial["zc"]
+    assert [d.rising for d in played["zc"]] == [True, False]
+    assert played["pd"] == []
+
+
+def test_window_after_an_event_without_forcing_starts_from_a_preamble():
+    data = record(STOP, WAKE)
+    drives, start, usual = rp.input_drives(data, VLOGIC)
+    (segment,), length = rp.plan(data, [WINDOW], drives, VLOGIC)
+    assert segment.preamble and not segment.forced
+    assert segment.replay_start == rp.preamble_length(segment)
+    played, initial = rp.stimulus([segment], drives, start, usual)
+    assert initial["pd"] and not initial["zc"]
     assert [d.rising for d in played["zc"]] == [True, False, True, False, True, False]
     assert [d.rising for d in played["pd"]] == [False]
+
+
+def test_storage_nodes_of_extracted_cells_only(tmp_path):
+    cell = ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n"
+    nodes = "X1 a_1108_47 a_1283_21 a_761_289 a_543_47 sky130_fd_pr__nfet_01v8\n"
+    extracted, plain = tmp_path / "extracted.spice", tmp_path / "plain.spice"
+    extracted.write_text(cell + nodes + ".ends\n")
+    plain.write_text(cell + nodes.replace(" a_", " a_").replace("47 ", "47# ")
+                     .replace("21 ", "21# ").replace("289 ", "289# ") + ".ends\n")
+    assert rp.storage_nodes(extracted)
+    assert not rp.storage_nodes(plain)
+
+
+def test_forced_state_sets_every_flip_flop(tmp_path):
+    gates = tmp_path / "seq.spice"
+    gates.write_text(".subckt cliresa_seq VDDL VSS clk zc ready boost\n"
+                     "X1 zc d r VSS VSS VDDL VDDL ready sky130_fd_sc_hd__dfrtp_1\n"
+                     "X2 zcn d r VSS VSS VDDL VDDL boost sky130_fd_sc_hd__dfrtp_1\n"
+                     "X3 zc d r VSS VSS VDDL VDDL stage1 sky130_fd_sc_hd__dfrtp_1\n.ends\n")
+    segment = rp.Segment(1 * US, 2 * US, False, True, 4, forced=True)
+    lines = rp.forced_state(gates, segment, VLOGIC)
+    assert lines[0].startswith(".ic v(xseq.x1.a_1108_47)=1.8 v(xseq.x1.a_1283_21)=0 ")
+    assert "v(xseq.x2.a_1108_47)=1.8" in lines[1]
+    assert "v(xseq.x3.a_1108_47)=0 " in lines[2]
+    gates.write_text(".subckt cliresa_seq VDDL VSS zc\n"
+                     "X1 zc d r VSS VSS VDDL VDDL other sky130_fd_sc_hd__dfrtp_1\n.ends\n")
+    with pytest.raises(MeasureError, match="other"):
+        rp.forced_state(gates, segment, VLOGIC)
 
 
 def test_second_window_is_reset_and_woken_again():

@@ -143,17 +143,17 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 135 s in CI; 114 s alone: transient 78 s, replay 36 s |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | CI_TT_RUN in CI; 76 s alone: transient 55 s, replay 22 s |
 | `cycle` at 1.5 uW, N_RESO 10, ten events | 353 to 411 s |
 | `vddl_return`, one forced state at one corner | 8.6 to 9.4 min |
 | `zcd_count`, nine residue cases at one corner | about 75 s |
 | `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 24.8 min on 8 cores, about 172 CPU-minutes |
 
-The tt cycle run misses its budget of 90 s. With a working count the run
-is longer than before (four tank cycles an event instead of three, 330 us
-of receiver time) and its transient holds about 3,450 time points. The
-whole CI is within its aim of 30 minutes on 8 cores and within the 240
-CPU-minutes that a 2-core machine has.
+The tt cycle run meets its budget of 90 s on one thread. With a working
+count it covers 330 us of receiver time (four tank cycles an event) in
+about 2,600 time points, and the replay starts from forced flip-flop
+states. The whole CI is within its aim of 30 minutes on 8 cores and within
+the 240 CPU-minutes that a 2-core machine has.
 
 ## 4. Repository
 
