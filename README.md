@@ -67,15 +67,15 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | Row | Limit | Worst figure | Corner | tt figure | Status |
 |---|---|---|---|---|---|
 | function_typical (good events) | at least 3 | 3 | tt | 3 | met |
-| function, every corner | at least 3 | 1 (ss_cold 3) | ff_hot | 3 | open |
-| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 15.1 % | tt | 15.1 % | open |
-| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -9294 pJ (ss_cold +81.3) | ff_hot | +15.8 pJ | open |
-| V_err, mean and 3 sigma | within 50 mV | -564 to +434 mV (ss_cold +41 to +98) | ff_hot | +11 to +108 mV | open |
-| charge returned, mean plus 3 sigma | at most 5 % | 12,658 % (ss_cold 12.4 %) | ff_hot | 8.8 % | open |
+| function, every corner | at least 3 | 2 (ss_cold 3) | ff_hot | 3 | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 19.6 % | tt | 19.6 % | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -715 pJ (ss_cold +146) | ff_hot | -60.4 pJ | open |
+| V_err, mean and 3 sigma | within 50 mV | -382 to +362 mV (ss_cold +31 to +98) | ff_hot | +29 to +97 mV | open |
+| charge returned, mean plus 3 sigma | at most 5 % | 26,953 % (ss_cold 14.0 %) | ff_hot | 6.6 % | open |
 | wake-up | at most 200 us | 27.0 us | ss_cold | 26.6 us | met |
 | power-down drain | at most 10 nA | 4.76 nA | ff_hot | row at ff_hot only | met |
-| quiescent power, both rails | at most 300 nW | 258 nW | tt | 258 nW | met |
-| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 733 mV | ss_cold | 667 mV | open |
+| quiescent power, both rails | at most 300 nW | 202 nW | tt | 202 nW | met |
+| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 741 mV | ss_cold | 670 mV | open |
 | bias start-up | at most 200 us | 70.1 us | ss_cold | 61.4 us | met |
 | bias loop gain | at most -6 dB | -8.14 dB | ss_cold | -8.25 dB | met |
 | model agreement | at most 10 % | model not built | | | open |
@@ -85,16 +85,15 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | 0 | met |
 | ZCD count over event residues (own row) | 0 edges | 3 (ff_hot 0) | ss_cold | 1 | open |
 
-The stretch row at 1.0 uW, N_RESO 10 gives -154 pJ at tt, and the model's
+The stretch row at 1.0 uW, N_RESO 10 gives -134 pJ at tt, and the model's
 stretch row is not run. The typical run's quiescent power divides as
 follows (static draw of each block over the resonance windows, and the
-replayed logic's mean): ZCD 56 nW, bias 30 nW, logic 20 nW, lift detector
-6 nW, every other block under 1 nW (the SW1 cell's median reads -4 nW). The
-rest of the 258 nW is switching charge in the shifters and the ZCD boost.
+replayed logic's mean): ZCD 120 nW (its boost included), bias 30 nW, logic
+20 nW, lift detector 6 nW, every other block under 1 nW.
 
-The count is right at tt and ss_cold. At ff_hot the events still fail:
-some mismatch samples draw microwatts in the resonance windows and return
-many times the charge that they deliver, and V_err reaches half a volt.
+The count is right at tt and ss_cold. At ff_hot one event of three still
+fails, and some mismatch samples return many times the charge that they
+deliver, with V_err up to about 0.4 V.
 The ZCD follows a falling crossing about 5 us late at base current, which
 misses the small first swing after an event in one ss_cold case of
 `zcd_count`. The lift detector still kicks a stack node past ground when
@@ -143,11 +142,11 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | CI_TT_RUN in CI; 76 s alone: transient 55 s, replay 22 s |
-| `cycle` at 1.5 uW, N_RESO 10, ten events | 353 to 411 s |
-| `vddl_return`, one forced state at one corner | 8.6 to 9.4 min |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 102 s in CI; 76 s alone: transient 55 s, replay 22 s |
+| `cycle` at 1.5 uW, N_RESO 10, ten events | 324 to 352 s |
+| `vddl_return`, one forced state at one corner | about 9 min |
 | `zcd_count`, nine residue cases at one corner | about 75 s |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 24.8 min on 8 cores, about 172 CPU-minutes |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.1 min on 8 cores, about 150 CPU-minutes |
 
 The tt cycle run meets its budget of 90 s on one thread. With a working
 count it covers 330 us of receiver time (four tank cycles an event) in
