@@ -512,10 +512,9 @@ def stimulus(segments, drives, start, usual):
     """Replay-time edges of every input, and the level each starts from."""
     played = {port: [] for port in INPUTS}
     initial = dict(start)
-    if segments[0].forced:
+    if segments[0].forced or segments[0].preamble:
         initial = levels_at(drives, start, segments[0].anchor)
     if segments[0].preamble:
-        initial = levels_at(drives, start, segments[0].anchor)
         initial.update(pd=True, pd_ack=True, zc=False)
 
     level = dict(initial)

@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from netlist_to_spice import cell_pins
+
 INPUTS = ["clk", "pd", "pd_ack", "nreso_3", "nreso_2", "nreso_1", "nreso_0",
           "zc", "lifted", "done", "below"]
 OUTPUTS = ["ready", "chg", "open", "stop", "boost", "clk_det"]
@@ -40,16 +42,6 @@ def read_gates(path, module):
     if ports is None:
         raise SystemExit(f"cosim_view: no subcircuit {module} in {path}")
     return ports, instances
-
-
-def read_cell_ports(path):
-    """Port order of every kit cell subcircuit."""
-    ports = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = words[2:]
-    return ports
 
 
 def read_pin_capacitance(path, cells):
@@ -154,7 +146,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     ports, instances = read_gates(args.gates, args.module)
-    cell_ports = read_cell_ports(args.cells)
+    cell_ports = cell_pins(args.cells)
     capacitance = read_pin_capacitance(args.liberty, {cell for cell, _ in instances}
                                        | {LOAD_CELL})
     text = view(ports, instances, cell_ports, capacitance, args.library, args.module)
