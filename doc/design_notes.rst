@@ -102,6 +102,16 @@ the fix now in the design or the benches.
    point of ZC fell to 0 V and back in one case. Every net now carries 1 to
    5 fF to VSS.
 
+1.14 False ZC edge while waking
+   In the last tt cycle run (76 s, the run of the README's run times) the
+   ZCD woke with VC at +15 mV and fell 1.5 us after VC's first falling
+   crossing at about 14.5 us, then rose again at 16.8 us with VC at -40 mV
+   and fell at 18.5 us. READY took that pulse as the second wake edge, half
+   a cycle early, and the count then started on the real crossing at 27 us,
+   so the events were not affected. The cause is the slow falling path of
+   note 1.12 at the smallest swings, where the chain passes its threshold
+   slowly enough for the latch to turn back. It is open and listed.
+
 2. StrongARM, lift detector and switches
 ----------------------------------------
 

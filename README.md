@@ -148,7 +148,11 @@ also alone on the idle machine.
 | `zcd_count`, nine residue cases at one corner | about 75 s |
 | `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.1 min on 8 cores, about 150 CPU-minutes |
 
-The tt cycle run meets its budget of 90 s on one thread. With a working
+The waveforms of that 76 s tt run (VC, VSW, ZC, CHG) show four events
+80 us apart, each opening SW1 on a rising crossing with VC about 30 mV up,
+VSW lifted to VBAT, and CHG high for about 0.3 us. ZC follows falling
+crossings about 5 us late, and it gives one false pulse during wake-up
+(design notes 1.14). The tt cycle run meets its budget of 90 s on one thread. With a working
 count it covers 330 us of receiver time (four tank cycles an event) in
 about 2,600 time points, and the replay starts from forced flip-flop
 states. The whole CI is within its aim of 30 minutes on 8 cores and within
