@@ -165,13 +165,23 @@ def meters(data):
     return found
 
 
-def weighted_median(values, weight):
-    """Median of values with each sample weighted by the time it stands for."""
-    order = np.argsort(values)
-    cumulative = np.cumsum(weight[order])
-    if cumulative[-1] <= 0:
-        raise MeasureError("no samples to weigh")
-    return float(values[order][np.searchsorted(cumulative, 0.5 * cumulative[-1])])
+def mean_over(time, values, windows):
+    """Time average of values over the windows, each integrated by trapezoids.
+
+    A meter current that rings from step to step averages out here, where
+    a median or a sample would not.
+    """
+    total, seconds = 0.0, 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            continue
+        samples, instants = values[inside], time[inside]
+        total += float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(instants)))
+        seconds += float(instants[-1] - instants[0])
+    if seconds <= 0:
+        raise MeasureError("no samples to average")
+    return total / seconds
 
 
 def block_group(block):
@@ -281,17 +291,12 @@ def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
 
         figures["quiescent_nw"] = (mean_power(drawn)
                                    - mean_power(lambda a, b: span(energy_bat, a, b)))
-        weight = np.zeros_like(time)
-        inside = np.zeros(len(time), dtype=bool)
-        for start, stop in quiet:
-            inside |= (time >= start) & (time <= stop)
-        weight[inside] = np.gradient(time)[inside]
         shares = {}
         for rail, block, name in meters(data):
             group = block_group(block)
             if group != "seq":
                 shares.setdefault(group, 0.0)
-                shares[group] += 1e9 * weighted_median(data[rail] * data[name], weight)
+                shares[group] += 1e9 * mean_over(time, data[rail] * data[name], quiet)
         shares["logic"] = mean_power(logic)
         for group in sorted(shares):
             figures[f"quiescent_{group}_nw"] = shares[group]

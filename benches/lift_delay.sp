@@ -13,9 +13,12 @@ VILIFT  vbat    vlift  0
 VITANK  vbat    vtank  0
 
 * ------------------------------------------------------------ tank stub
-* Coil current: 113 uA for the lift and watchdog events, then 5 uA so the
-* third event cannot lift and ends on the time-out.
-ICOIL   0       vsw    pwl(0 0  5n 0  10n 113u  3.90u 113u  3.91u 5u)
+* Coil current: 113 uA for the lift. In the watchdog event it falls at about
+* VBAT/L and reverses as the battery drives the coil, as in a receiver run
+* without STOP. Then 5 uA, so the third event cannot lift and ends on the
+* time-out.
+ICOIL   0       vsw    pwl(0 0  5n 0  10n 113u  440n 113u  3.0u -300u
++                          3.90u -300u  3.91u 5u)
 CSW     vsw     0      1.3p
 CRX     vc      0      1.4n
 
@@ -40,7 +43,9 @@ XSW2    vbat  0 vsw sw2_on                                         cliresa_charg
 .csparam vdd={vdd}
 .control
 set num_threads=1
-save vsw vbat vc sw1_off sw2_on lifted done stop xsw1.gate xsw2.gate i(vilift) i(vitank)
+save vsw vbat vlift vc sw1_off sw2_on lifted done stop xsw1.gate xsw2.gate i(vilift) i(vitank)
+save xlift.rst_stack1 xlift.armg_stack1 xlift.sw1g_stack1 xlift.en_stack1
+save xlift.timeout_source xlift.watchdog_source
 tran 0.5n 4.6u
 
 let half = vdd/2
@@ -72,11 +77,26 @@ let idle_na = idle_power/v(vbat)[0]*1e9
 meas tran t_wd_on  when v(xsw2.gate)=half fall=1 td=400n
 meas tran t_wd_off when v(xsw2.gate)=half rise=1 td=500n
 let watchdog_us = (t_wd_off - t_wd_on)*1e6
+meas tran watchdog_current avg i(vilift) from=600n to=2.95u
+let watchdog_vbat_na = watchdog_current*1e9
 
 * starved event
 meas tran t_open3  when v(xsw1.gate)=half fall=3
 meas tran t_close3 when v(xsw1.gate)=half rise=3
 let timeout_ns = (t_close3 - t_open3)*1e9
+
+* SW2 command after each end, and through the starved event
+let t_end1 = t_sw2off + 2n
+let t_end2 = t_wd_off + 2n
+meas tran sw2_after1 max v(sw2_on) from=$&t_end1 to=395n
+meas tran sw2_after2 max v(sw2_on) from=$&t_end2 to=3.99u
+meas tran sw2_after3 max v(sw2_on) from=4.0u to=4.6u
+let sw2_after_end_v = max(max(sw2_after1, sw2_after2), sw2_after3)
+
+* inner stack nodes, n+ against VSS and p+ against VBAT
+let n_forward = max(max(-v(xlift.rst_stack1), -v(xlift.armg_stack1)), -v(xlift.sw1g_stack1))
+let p_forward = max(max(v(xlift.en_stack1), v(xlift.timeout_source)), v(xlift.watchdog_source))
+let inner_junction_mv = max(vecmax(n_forward), vecmax(p_forward - v(vlift)))*1e3
 
 echo "trip_to_sw2_ns = $&trip_to_sw2_ns"
 echo "overshoot_mv = $&overshoot_mv"
@@ -87,6 +107,9 @@ echo "watchdog_us = $&watchdog_us"
 echo "event_energy_pj = $&event_energy_pj"
 echo "sw1_driver_pj = $&sw1_driver_pj"
 echo "idle_na = $&idle_na"
+echo "watchdog_vbat_na = $&watchdog_vbat_na"
+echo "sw2_after_end_v = $&sw2_after_end_v"
+echo "inner_junction_mv = $&inner_junction_mv"
 .endc
 
 .end

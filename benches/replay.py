@@ -64,7 +64,7 @@ LOGIC_RANGE = (-0.25, 1.25)
 # boost taken from the run; a replay that starts there sets them by .ic
 ANCHOR_STATE = {"woken": True, "ready": True, "stage0": False, "stage1": False,
                 "stage2": False, "stage3": False, "open": False, "stop": False,
-                "lifted_meta": False, "lifted_sync": False}
+                "lifted_meta": False, "lifted_sync": False, "armed": False}
 FORCED_SETTLE = 0.2e-6
 
 # wake-up preamble, times from its start; each further zc pulse takes
@@ -156,8 +156,8 @@ def without_runts(found, starts, width, tolerance):
     than width plus the tolerance, so that a pulse found narrow on one side
     goes from both.
 
-    A gate that races two inputs (clk_det as CHG rises or falls with CLK)
-    leaves a runt that the zero-delay RTL leaves wider or not at all, and no
+    A clock source that stops as CHG falls cuts the last clk_det pulse
+    short, and the zero-delay RTL leaves that runt wider or not at all. No
     state rides on it.
     """
     kept = []

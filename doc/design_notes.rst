@@ -112,6 +112,45 @@ the fix now in the design or the benches.
    note 1.12 at the smallest swings, where the chain passes its threshold
    slowly enough for the latch to turn back. It is open and listed.
 
+1.15 Count at fifteen crossings
+   With nreso 15 at tt the sequencer saw 14 and then 13 tank cycles between
+   events. At base current the output rose about 3 us after a rising
+   crossing and fell 3 to 6 us after a falling one, and once it fell, rose
+   0.26 us later and fell again, because D had to fall 3 V at 5 nA and the
+   gain chain crossed its threshold slowly enough for the latch to turn
+   back. The gain chain was rebuilt. D is clamped to within about 1.3 V of
+   VC by two diode-connected devices in the input's p-well, the gain stage
+   MNGAIN drives E, F is a starved inverter of E that switches at an NMOS
+   threshold, and a set-reset latch (F sets, E resets) with current-limited
+   keepers drives the output buffer. The hysteresis current is steered into
+   D while ZC is high and to ground otherwise, so no node floats. The nodes
+   X, KS, HY, HYS, G and Y, which went up to 916 mV past a rail, are gone,
+   and the block has 78 transistors. zcd_count gives no error at tt,
+   ss_cold and ff_hot, and the tt receiver runs count every event at
+   nreso 4 and 15.
+
+1.16 False openings at the boost
+   In the rebuilt chain a false rising edge opened SW1 with VC at -176 mV
+   (tt, nreso 15), because BOOST switched F's boost leg on while E was
+   still near 0.6 V after the falling crossing. The leg is now switched by
+   the delayed load enable LENN, about 2 us later. At nreso 1 and 0.6 uW
+   a second false rise came when LENN closed and LB, parked near VBAT,
+   dumped its charge into D. A MOS capacitor on LENN slows that edge.
+   Every SW1 opening in the runs of the rebuilt ZCD then came with VC
+   between +10 and +114 mV.
+
+1.17 Power of the rebuilt chain
+   The rebuilt ZCD draws 37 nA at tt in zcd_delay against 26 nA for the
+   previous chain, and 1.08 pJ a pair of edges against 0.39 pJ. A branch
+   ammeter run at 4 ns steps found three causes: MNR fights the Q keeper
+   while E rises at 5 nA, the keepers' limiters at L 0.5 pass up to 600 nA
+   through drain-induced barrier lowering instead of about 40 nA, and the
+   output inverter conducts while QN rises slowly. A version with feedback
+   from F onto E and the limiters at the rail drew 26 nA and 0.74 pJ and
+   gave 206 nW of quiescent power at tt, but its latch flipped in the
+   receiver at ff_hot and ss_cold (note 4.25), so it was not taken. The
+   decisive crossing now takes 470 ns at tt against 419 ns.
+
 2. StrongARM, lift detector and switches
 ----------------------------------------
 
@@ -166,6 +205,50 @@ the fix now in the design or the benches.
    delivery, against about 6,000 for the first build, and a three-event run
    about 500 s. The first build stays until the cause is found, so the
    junction row keeps its armg_stack2 fault.
+
+2.9 Lift detector rebuilt again
+   The stack nodes of the first build went 0.4 to 0.74 V past a rail,
+   because the rail-side device of a stack turned off first and left the
+   inner node at the rail for the next edge. The latches now have no
+   stacks. SENSE pulls LIFTB down against a keeper, STOP, TIMEOUT and
+   WATCHDOG each pull DONEB down against a keeper, and LIFTED_BAT and
+   DONE_BAT are latch nodes themselves. SW2's command takes its source from
+   EN (DONE_BAT and RESET), so SW2_ON_BAT no longer pulses again after an
+   event, and the remaining two-high stacks have the input that turns off
+   first at the rail. The block went from 82 to 65 transistors. In
+   lift_delay the worst inner junction is 142, 75 and 137 mV at tt, ss_cold
+   and ff_hot. Keepers of L 1 once let a 6 ns solver step at ff_hot set
+   both latches, and they are L 0.5. Why the rebuilt detector of note 2.8
+   cost about 35 Newton iterations a time point was not found, and freezing
+   its watchdog ramp did not change it.
+
+2.10 StrongARM pair kicked below ground
+   With below latched, DRAIN_A rests at 0 V. When SW1 closed at the end of
+   an event or a time-out, VSW fell about 3.4 V in 1 to 2 ns and the input
+   device's channel charge drove DRAIN_A, TAIL, DRAIN_B and OUT_B up to
+   530 mV below ground. An RC filter on the input mended the kick but made
+   the first sample after the lift read below, so an event ended 5 ns after
+   the lift, and a switch gated by VDDL goes blind when VBAT - VDDL is below
+   a PMOS threshold. The pair's gates are now sampled by switches on the
+   clock onto MIM capacitors, so the pair sees VSW only in reset. The
+   threshold moved to 20.3, 18.6 and 26.6 mV at tt, ss_cold and ff_hot, a
+   comparison costs 0.37 pJ at tt, and the decision at ss_cold still takes
+   6.5 ns (vdet_offset). The shifter now drives only the resets and the
+   switches, its first device is on CLK itself, so CLOCK no longer dips to
+   -0.23 V, and two devices on ABSENT set below and hold the clock off with
+   VDDL absent, where the operating point had left the output latch
+   balanced and drawing 7.9 uA at tt.
+
+2.11 Fast edges past VBAT
+   DRIVE1 in the tank switch and PDB in the bias rang 227 and 202 mV above
+   VBAT after fast input edges. A small MIM capacitor on each slows them.
+
+2.12 Done latch crowbar with VDDL absent
+   With VDDL absent every up-shifted line sits at VBAT, so STOP_BAT pulled
+   DONEB down while RESET held DONE_BAT low and the keepers fought them.
+   The rebuilt lift detector drew 128 uA at tt in standby with VDDL
+   absent. STOP's pull-down now has a series device on PDB, at the rail
+   side, so power-down takes STOP out of the latch.
 
 3. Sequencer and level shifters
 -------------------------------
@@ -232,6 +315,17 @@ the fix now in the design or the benches.
    other flip-flop cells are now excluded, so every flip-flop is a dfrtp_1
    (with an inverter on a falling clock), and vddl_return forces all of
    them from a list generated from the gate netlist.
+
+3.11 Runt clock pulses to the StrongARM
+   The detector clock was CLK AND CHG. CLK may start or stop part-way
+   through a pulse when CHG changes, and once a pulse cut short as CHG rose
+   was replayed 24 ns away from the co-simulated one, which fails the run.
+   A flip-flop on the falling CLK now arms the gate after CHG rises, so the
+   first pulse is skipped, and a latch with reset (dlrtn_1) holds the
+   enable through a high CLK. The latch is cleared by power-down, so
+   vddl_return needs no forced state for it. A clock source that stops
+   as CHG falls can still cut the last pulse short, after the decision that
+   ended the event.
 
 4. Receiver benches
 -------------------
@@ -436,3 +530,26 @@ the fix now in the design or the benches.
    cell netlists, whose storage nodes cannot be named, the replay keeps the
    preamble.
 
+4.24 Quiescent shares by block
+   Each block's share of quiescent power was the median of its meter's
+   power over the quiet windows. A meter current that rings from step to
+   step under trapezoidal integration, such as the lift reference's
+   capacitor to VBAT, biased it, and one tt run gave the lift -44 nW. The
+   shares are now trapezoidal time averages over the same windows.
+
+4.25 Trapezoidal ringing after a one-step edge
+   The receiver deck integrates by the trapezoidal rule with a 500 ns
+   maximum step. When a latch trips inside one step of 1 to 2.5 ns, fast
+   nodes then alternate in sign from one time point to the next. At ff_hot
+   LIFTED_BAT read +280, -190, +67 and -30 mV about VBAT on four
+   successive points after the lift, which the junction monitor takes as a
+   280 mV forward bias, and nodes held by limited currents in the ZCD rang
+   by volts and flipped its latch. The same three runs of the present
+   build (tt nreso 4, ff_hot nreso 4, ss_cold nreso 15) gave a worst
+   junction of 395, 253 and 573 mV as the deck stands, 209, 228 and 363 mV
+   with xmu 0.49, which damps the rule slightly, and 184 and 402 mV at tt
+   and ff_hot with Gear integration, which also took 4,454 time points and
+   133 s at tt against 2,522 points and 83 s. Good events, quiescent power
+   and V_err moved from run to run by more than the choice of method. The
+   deck keeps the trapezoidal rule for now. The choice is open, and the
+   junction row's figures include this ringing.

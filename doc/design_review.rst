@@ -287,19 +287,74 @@ that it is still open.
      - Stack nodes of the lift detector go past ground by about 0.7 V when
        SW2 opens, and SW2_ON_BAT pulses again at the end of an event.
      - fails junction
-     - Open. A rebuilt lift detector mends both in lift_delay but makes a
-       receiver run take about 500 s (design notes 2.8).
-     - ``cycle`` (vfwd_mv and the junction named); row junction pending
+     - Latches without stacks, SW2's command sourced from EN and the
+       remaining stacks ordered so that the input that turns off first is
+       at the rail (design notes 2.9).
+     - ``lift_delay`` at three corners (rows lift_inner_junction and
+       lift_sw2_after_end); ``cycle`` (vfwd_mv and the junction named)
    * - 24
      - zcd_delay printed a negative hysteresis at ff_hot.
      - chatter at ff_hot
-     - The hysteresis current is a two-device stack of W 0.42, L 20 that is
-       switched in while ZC is high.
+     - A current of about 0.4 nA from two W 0.42, L 20 devices is steered
+       into D while ZC is high and to ground otherwise (design notes 1.15).
      - ``zcd_delay`` at ff_hot (hysteresis_mv positive)
    * - 25
      - The lift detector's VBAT current was about -4 uA during a watchdog
        event in a receiver run.
      - an energy figure of the wrong sign
-     - Open. lift_delay with a watchdog case and a reversing coil current
-       gives a positive current, so the receiver case is not reproduced.
-     - not yet covered
+     - Open. lift_delay's watchdog event, with the coil current falling and
+       reversing, gives +251 nA at tt, and no receiver run since has had a
+       watchdog event.
+     - ``lift_delay`` (watchdog_vbat_na), not a row
+   * - 26
+     - With nreso 15 at tt the count saw 14 and 13 tank cycles between
+       events, because the ZCD's output turned back on a slow falling
+       crossing at base current.
+     - fails function
+     - D is clamped near VC and the gain chain ends in a set-reset latch
+       (design notes 1.15).
+     - ``zcd_count`` (row zcd_count at three corners); ``cycle`` at tt,
+       nreso 15 (good_events)
+   * - 27
+     - A false rising ZC edge opened SW1 with VC at -176 mV, pulling VSW
+       below ground (vc to vsw 493 mV).
+     - fails junction and wastes the event
+     - F's boost leg follows the delayed load enable, and LENN falls slowly
+       (design notes 1.16).
+     - ``cycle`` (vfwd_mv, the junction named); V_err of each event
+   * - 28
+     - The StrongARM's drain and tail nodes went up to 530 mV below ground
+       when SW1 closed.
+     - fails junction
+     - The pair samples VSW through clocked switches onto MIM capacitors
+       (design notes 2.10).
+     - ``cycle`` (vfwd_mv); ``vdet_offset`` (threshold_mv)
+   * - 29
+     - A detector clock pulse cut short as CHG rose was replayed 24 ns away,
+       which fails the receiver run.
+     - a run that cannot be measured, and a runt clock to the StrongARM
+     - The clock gate arms on a falling CLK and holds its enable through a
+       high CLK (design notes 3.11).
+     - ``cycle`` (replay_edge_ns); sequencer smoke tests on RTL and gates
+   * - 30
+     - The rebuilt lift detector drew 128 uA from VBAT with VDDL absent.
+     - fails standby_novddl
+     - PD takes STOP out of the done latch (design notes 2.12).
+     - ``standby`` at ff_hot (row standby_novddl)
+   * - 31
+     - After power-down release the bias start-up pulls IREF about 120 mV
+       low, and it recovers over about 300 us, so the first time-out lasts
+       about 60 ns instead of 114 ns at tt, and at ff_hot the first event
+       can end before SW2 closes.
+     - fails function at ff_hot
+     - Open. A start-up replica was tried and dropped for its solver cost.
+     - not yet covered; open item lift_reference_settling
+   * - 32
+     - Nodes that a latch trips in one step of the trapezoidal rule
+       alternate in sign on successive time points, which the junction
+       monitor reads as forward bias and which flips latches held by
+       nanoamps.
+     - false junction faults and false latch flips
+     - Open (design notes 4.25).
+     - ``cycle`` runs with the deck's method changed, outside CI; open item
+       cycle_integration

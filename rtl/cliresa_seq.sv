@@ -135,7 +135,27 @@ module cliresa_seq (
     end
 
   // ---------------------------------------------------------------- clock request
-  assign chg     = open | stop;
-  assign clk_det = clk & chg;
+  // CLK may start or stop part-way through a pulse when CHG changes, and the
+  // detector must never see a runt. The gate arms on a falling CLK after CHG
+  // rises, so the first pulse is skipped, and the latch holds the enable
+  // through a high CLK, so the last pulse is whole.
+  logic armed;
+  logic clock_enable;
+
+  assign chg = open | stop;
+
+  always_ff @(negedge clk or negedge chg)
+    if (!chg)
+      armed <= 1'b0;
+    else
+      armed <= 1'b1;
+
+  always_latch
+    if (reset)
+      clock_enable = 1'b0;
+    else if (!clk)
+      clock_enable = armed;
+
+  assign clk_det = clk & clock_enable;
 
 endmodule

@@ -132,3 +132,32 @@ C {lab_pin.sym} 540 630 0 0 {name=l95 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 500 660 0 0 {name=l96 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 540 690 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 660 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CPDB model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 630 0 0 {name=l99 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 780 690 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {slows PDB, which the PD_BAT edge otherwise kicks past VBAT} 820 700 0 0 0.15 0.15 {}
+C {capa.sym} 0 1000 0 0 {name=CWGN m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 970 0 0 {name=l101 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 0 1030 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {capa.sym} 160 1000 0 0 {name=CWGP m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 970 0 0 {name=l103 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 160 1030 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {capa.sym} 320 1000 0 0 {name=CWSRC m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 970 0 0 {name=l105 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 320 1030 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 1000 0 0 {name=CWIZCD m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 970 0 0 {name=l107 sig_type=std_logic lab=IZCD}
+C {lab_pin.sym} 480 1030 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {capa.sym} 640 1000 0 0 {name=CWILIFT m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 970 0 0 {name=l109 sig_type=std_logic lab=ILIFT}
+C {lab_pin.sym} 640 1030 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 1000 0 0 {name=CWPDB m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 970 0 0 {name=l111 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 800 1030 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 1000 0 0 {name=CWKICK m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 970 0 0 {name=l113 sig_type=std_logic lab=KICK}
+C {lab_pin.sym} 960 1030 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {capa.sym} 1120 1000 0 0 {name=CWSU m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 970 0 0 {name=l115 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1120 1030 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {estimated wire loads} 0 1070 0 0 0.2 0.2 {}

@@ -61,3 +61,7 @@ C {capa.sym} -140 -40 0 0 {name=CWIRE m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} -140 -70 0 0 {name=l33 lab=GATE}
 C {lab_pin.sym} -140 -10 0 0 {name=l34 lab=VSS}
 T {estimated wire load of the gate} -100 -20 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 0 0 {name=CDRV1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 -70 0 0 {name=l35 lab=DRIVE1}
+C {lab_pin.sym} 120 -10 0 0 {name=l36 lab=VSS}
+T {slows DRIVE1, which a fast SW1_OFF_BAT edge otherwise kicks past VBAT} 160 -20 0 0 0 0.2 0.2 {}
