@@ -266,13 +266,16 @@ def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
             quiet.append((previous_fall + QUIET_AFTER_EVENT, rise - QUIET_BEFORE_EVENT))
 
     first, last = bounds if bounds is not None else (edges[0][1], measured[-1][1])
+    # At the smallest powers the tank can give energy back to the source
+    # over the measured events. Efficiency then has no meaning and is left
+    # out, so a row that needs it fails as unmeasured, and the other
+    # figures of the run still count.
     delivered = span(energy_in, first, last)
-    if delivered <= 0:
-        raise MeasureError("no energy into the coil port")
     net = span(energy_bat, first, last) - drawn(first, last)
+    if delivered > 0:
+        figures["eff_pct"] = 100.0 * net / delivered
     figures.update({
         "good_events": good,
-        "eff_pct": 100.0 * net / delivered,
         "net_energy_pj": net,
         "energy_in_pj": delivered,
         "clock_energy_pj": span(energy_clk, first, last),

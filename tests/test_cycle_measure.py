@@ -140,6 +140,15 @@ def test_aborted_lift_gives_no_charge_figure_and_no_error():
     assert figures["qret_pct"] == pytest.approx(1.0, rel=0.01)
 
 
+def test_energy_given_back_leaves_efficiency_out():
+    data = synthetic()
+    data[cm.ENERGY_IN] = -data[cm.ENERGY_IN]
+    figures = cm.analyse(data, 4, 3, VLOGIC, VDD, logic)
+    assert "eff_pct" not in figures
+    assert figures["energy_in_pj"] == pytest.approx(-3 * PORT_PJ, rel=1e-3)
+    assert figures["good_events"] == 3
+
+
 def test_missing_vector_fails():
     data = synthetic()
     del data[cm.CHARGE_REVERSE]

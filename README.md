@@ -67,40 +67,45 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | Row | Limit | Worst figure | Corner | tt figure | Status |
 |---|---|---|---|---|---|
 | function_typical (good events) | at least 3 | 3 | tt | 3 | met |
-| function, every corner | at least 3 | 2 (ss_cold 3) | ff_hot | 3 | open |
-| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 19.6 % | tt | 19.6 % | open |
-| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -715 pJ (ss_cold +146) | ff_hot | -60.4 pJ | open |
-| V_err, mean and 3 sigma | within 50 mV | -382 to +362 mV (ss_cold +31 to +98) | ff_hot | +29 to +97 mV | open |
-| charge returned, mean plus 3 sigma | at most 5 % | 26,953 % (ss_cold 14.0 %) | ff_hot | 6.6 % | open |
-| wake-up | at most 200 us | 27.0 us | ss_cold | 26.6 us | met |
-| power-down drain | at most 10 nA | 4.76 nA | ff_hot | row at ff_hot only | met |
-| quiescent power, both rails | at most 300 nW | 202 nW | tt | 202 nW | met |
-| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 741 mV | ss_cold | 670 mV | open |
-| bias start-up | at most 200 us | 70.1 us | ss_cold | 61.4 us | met |
+| function, every corner | at least 3 | 1 (ss_cold 3) | ff_hot | 3 | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 9.9 % | tt | 9.9 % | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -517 pJ (ss_cold +109) | ff_hot | -37.9 pJ | open |
+| V_err, mean and 3 sigma | within 50 mV | +5.9 to +106 mV (ss_cold +54 to +101) | ff_hot | +13 to +97 mV | open |
+| charge returned, mean plus 3 sigma | at most 5 % | 21,828 % (ss_cold 10.2 %) | ff_hot | 9.1 % | open |
+| wake-up | at most 200 us | 27.5 us | ss_cold | 27.0 us | met |
+| power-down drain | at most 10 nA | 5.03 nA | ff_hot | row at ff_hot only | met |
+| quiescent power, both rails | at most 300 nW | 253 nW | tt | 253 nW | met |
+| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 563 mV | ss_cold | 432 mV | open |
+| bias start-up | at most 200 us | 71.2 us | ss_cold | 62.5 us | met |
 | bias loop gain | at most -6 dB | -8.14 dB | ss_cold | -8.25 dB | met |
 | model agreement | at most 10 % | model not built | | | open |
 | sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | | open |
-| drain with VDDL absent (own row) | at most 10 nA | 4.35 nA | ff_hot | row at ff_hot only | met |
-| VDDL return, junction (own row), both forced states | at most 200 mV | 129 mV | ss_cold | 129 mV | met |
+| drain with VDDL absent (own row) | at most 10 nA | 5.19 nA | ff_hot | row at ff_hot only | met |
+| VDDL return, junction (own row), both forced states | at most 200 mV | 179 mV | ss_cold | 165 mV | met |
 | VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | 0 | met |
-| ZCD count over event residues (own row) | 0 edges | 3 (ff_hot 0) | ss_cold | 1 | open |
+| ZCD count over event residues (own row) | 0 edges | 0 | every corner | 0 | met |
+| lift detector stack nodes (own row) | at most 200 mV | 105 mV | ff_hot | 47 mV | met |
+| SW2 command after an event's end (own row) | at most 0.5 V | 0.020 V | ff_hot | 0.015 V | met |
 
-The stretch row at 1.0 uW, N_RESO 10 gives -134 pJ at tt, and the model's
+The stretch row at 1.0 uW, N_RESO 10 gives -221 pJ at tt, and the model's
 stretch row is not run. The typical run's quiescent power divides as
-follows (static draw of each block over the resonance windows, and the
-replayed logic's mean): ZCD 120 nW (its boost included), bias 30 nW, logic
-20 nW, lift detector 6 nW, every other block under 1 nW.
+follows (trapezoidal time average of each block's draw over the resonance
+windows, and the replayed logic's mean): ZCD about 180 nW (its boost
+included), bias 30 nW, logic 20 nW, lift detector 6 nW, up-shifters 4 nW,
+down-shifters 3 nW, every other block under 1 nW.
 
-The count is right at tt and ss_cold. At ff_hot one event of three still
-fails, and some mismatch samples return many times the charge that they
-deliver, with V_err up to about 0.4 V.
-The ZCD follows a falling crossing about 5 us late at base current, which
-misses the small first swing after an event in one ss_cold case of
-`zcd_count`. The lift detector still kicks a stack node past ground when
-SW2 opens, so every junction run misses its row. Open rows and parts stand
-in `signoff/pending` with their figures. The design review of the plan and
-its cover are in `doc/design_review.rst`, and the failures met while
-building are in `doc/design_notes.rst`.
+Every event is counted exactly at tt and ss_cold, with every mismatch
+sample, and at nreso 15 as well as 4. At ff_hot the first event can time
+out before SW2 closes, because the lift reference is still about 120 mV
+low after power-down release, and the ZCD's drain between events takes
+most of what an event delivers, so one event of three is good. The
+rebuilt ZCD draws more than the one before it (37 against 26 nA at tt),
+which costs efficiency. Most junction figures come from the ZCD's E and F
+nodes and from trapezoidal ringing after a latch trips within one time
+point (design notes 4.25). Open rows and parts stand in `signoff/pending`
+with their figures. The design review of the plan and its cover are in
+`doc/design_review.rst`, and the failures met while building are in
+`doc/design_notes.rst`.
 
 ## 3. Tools and commands
 
@@ -142,21 +147,21 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 102 s in CI; 76 s alone: transient 55 s, replay 22 s |
-| `cycle` at 1.5 uW, N_RESO 10, ten events | 324 to 352 s |
-| `vddl_return`, one forced state at one corner | about 9 min |
-| `zcd_count`, nine residue cases at one corner | about 75 s |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.1 min on 8 cores, about 150 CPU-minutes |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 100 s in CI; 96 s alone: transient 65 s, replay 31 s |
+| `cycle` at 1.5 uW, N_RESO 10, ten events | 271 to 372 s |
+| `vddl_return`, one forced state at one corner | about 7 to 8 min |
+| `zcd_count`, nine residue cases at one corner | about 70 s |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.0 min on 8 cores |
 
-The waveforms of that 76 s tt run (VC, VSW, ZC, CHG) show four events
-80 us apart, each opening SW1 on a rising crossing with VC about 30 mV up,
-VSW lifted to VBAT, and CHG high for about 0.3 us. ZC follows falling
-crossings about 5 us late, and it gives one false pulse during wake-up
-(design notes 1.14). The tt cycle run meets its budget of 90 s on one thread. With a working
-count it covers 330 us of receiver time (four tank cycles an event) in
-about 2,600 time points, and the replay starts from forced flip-flop
-states. The whole CI is within its aim of 30 minutes on 8 cores and within
-the 240 CPU-minutes that a 2-core machine has.
+The waveforms of the tt run (VC, VSW, ZC, CHG, BOOST and the ZCD's E and
+Q) show four events 80 us apart, each opening SW1 on a rising crossing,
+VSW lifted to VBAT and CHG high for about 0.3 us, with BOOST raised on the
+falling zc before each decisive crossing and dropped on the first falling
+zc after it. ZC follows each crossing 2 to 3 us late at base current and
+still gives one short pulse during wake-up, at about 16 us (design notes
+1.14). The tt cycle run misses its budget of 90 s on one thread. It covers
+330 us of receiver time in about 2,600 time points, and the replay of one
+event takes about 31 s.
 
 ## 4. Repository
 
