@@ -553,3 +553,12 @@ the fix now in the design or the benches.
    and V_err moved from run to run by more than the choice of method. The
    deck keeps the trapezoidal rule for now. The choice is open, and the
    junction row's figures include this ringing.
+
+4.26 Energy given back to the source
+   At ss_cold, nreso 1 and 0.6 uW, the tank gave more energy back to the
+   source between the measured events than it took (-1.5 pJ), and the
+   cycle bench stopped with no energy into the coil port, so the junction
+   row lost that run's figure. Efficiency is now left out of such a run,
+   which fails any row that needs it as unmeasured, and the run's other
+   figures still count. That run's worst junction is 220 mV, at power-down
+   release.
