@@ -147,11 +147,11 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 100 s in CI; 96 s alone: transient 65 s, replay 31 s |
-| `cycle` at 1.5 uW, N_RESO 10, ten events | 271 to 372 s |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 103 s in CI; 96 s alone: transient 65 s, replay 31 s |
+| `cycle` at 1.0 and 1.5 uW, N_RESO 10, ten events | 217 to 419 s |
 | `vddl_return`, one forced state at one corner | about 7 to 8 min |
 | `zcd_count`, nine residue cases at one corner | about 70 s |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.0 min on 8 cores |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 19.6 min on 8 cores, 137 CPU-minutes |
 
 The waveforms of the tt run (VC, VSW, ZC, CHG, BOOST and the ZCD's E and
 Q) show four events 80 us apart, each opening SW1 on a rising crossing,
@@ -162,6 +162,8 @@ still gives one short pulse during wake-up, at about 16 us (design notes
 1.14). The tt cycle run misses its budget of 90 s on one thread. It covers
 330 us of receiver time in about 2,600 time points, and the replay of one
 event takes about 31 s.
+The whole CI is within its aim of 30 minutes on 8 cores and within the
+240 CPU-minutes that a 2-core machine has.
 
 ## 4. Repository
 
