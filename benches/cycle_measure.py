@@ -165,25 +165,6 @@ def meters(data):
     return found
 
 
-def mean_over(time, values, windows):
-    """Time average of values over the windows, each integrated by trapezoids.
-
-    A meter current that rings from step to step averages out here, where
-    a median or a sample would not.
-    """
-    total, seconds = 0.0, 0.0
-    for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            continue
-        samples, instants = values[inside], time[inside]
-        total += float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(instants)))
-        seconds += float(instants[-1] - instants[0])
-    if seconds <= 0:
-        raise MeasureError("no samples to average")
-    return total / seconds
-
-
 def block_group(block):
     if block.startswith("up_"):
         return "level_up"
@@ -299,7 +280,8 @@ def analyse(data, nreso, events, vlogic, vdd, logic=no_logic, bounds=None):
             group = block_group(block)
             if group != "seq":
                 shares.setdefault(group, 0.0)
-                shares[group] += 1e9 * mean_over(time, data[rail] * data[name], quiet)
+                energy = 1e12 * running_integral(time, data[rail] * data[name])
+                shares[group] += mean_power(lambda start, stop: span(energy, start, stop))
         shares["logic"] = mean_power(logic)
         for group in sorted(shares):
             figures[f"quiescent_{group}_nw"] = shares[group]
