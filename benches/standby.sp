@@ -4,6 +4,10 @@
 .param nreso    = 4  zbias = 2
 .param tsettle  = 60u
 .param twindow  = 20u
+.param pin_uw   = 2.8
+.param tboost   = 20u
+.param tring    = 300u
+.param tcycles  = 100u
 
 .include $ROOT/spice/cliresa.spice
 .include $ROOT/build/seq/cosim/cliresa_seq_cosim.spice
@@ -14,11 +18,15 @@ vvddl vddl_src 0 {vlogic}
 rvddl vddl_src vddl 10
 
 * ---------------------------------------------------------------- battery, coil and tank
-* the source amplitude stays at zero, so the tank is at rest
 .include $ROOT/benches/receiver.inc
 
 .csparam tsettle_c = {tsettle}
 .csparam twindow_c = {twindow}
+.csparam pin_uw_c  = {pin_uw}
+.csparam fsrc_c    = {fsrc}
+.csparam tboost_c  = {tboost}
+.csparam tring_c   = {tring}
+.csparam tcycles_c = {tcycles}
 
 * ---------------------------------------------------------------- power-down
 * PD is driven from the logic rail, so it is absent with VDDL too
@@ -32,7 +40,7 @@ xdut vbat_pin vddl 0 vsw vc clk pd nreso0 nreso1 nreso2 nreso3 zbias0 zbias1
 cready ready 0 5f
 cchg   chg 0 5f
 
-.save i(vbatm) v(xdut.pd_bat) v(xdut.sw2_on_bat) v(xdut.sw1_off_bat)
+.save i(vbatm) v(port) i(vcoil) v(vc) v(xdut.pd_bat) v(xdut.sw2_on_bat) v(xdut.sw1_off_bat)
 
 .control
 * the kit diodes' near-zero series resistance leaves the matrix ill-conditioned
@@ -40,12 +48,49 @@ source $ROOT/build/bench/diodes.ngs
 
 let tend = tsettle_c + twindow_c
 
-* ---------------------------------------------------------------- power-down
+* ---------------------------------------------------------------- power-down, tank at rest
 tran 10n $&tend 0 200n
 rusage all
 meas tran ibat avg i(vbatm) from=$&tsettle_c to=$&tend
 let drain_na = ibat*1e9
 echo "drain_na = $&drain_na"
+
+* ---------------------------------------------------------------- power-down, field on
+* PD is high in the operating point, so the receiver is off and SW1 closed.
+* The tank rings up at five times the calibrated amplitude until tboost, a
+* zero of the source, then runs at the calibrated amplitude. A subthreshold
+* drain rises steeply with the swing, so it is taken over five whole tank
+* cycles from tring, and only where VC's swing is within 1 % of the steady
+* swing of the AC run.
+ac lin 1 $&fsrc_c $&fsrc_c
+let pin_unit  = 0.5*real(v(port)*conj(i(vcoil)))
+let amplitude = sqrt(pin_uw_c*1e-6/pin_unit)
+let vc_steady = abs(v(vc))*amplitude
+let tfield    = tring_c + tcycles_c
+let boosted   = 5*amplitude
+set amplitude = "$&amplitude"
+set vc_steady = "$&vc_steady"
+set tfield    = "$&tfield"
+alter @vsrc[sin] = [ 0 $&boosted $&fsrc_c ]
+stop when time > $&tboost_c
+tran 10n $tfield 0 200n
+delete all
+alter @vsrc[sin] = [ 0 $amplitude $&fsrc_c ]
+resume
+rusage all
+meas tran ibatf avg i(vbatm) from=$&tring_c to=$tfield
+meas tran vcmax max v(vc) from=$&tring_c to=$tfield
+meas tran vcmin min v(vc) from=$&tring_c to=$tfield
+let vc_swing_pct = 100*(vcmax - vcmin)/(2*$vc_steady)
+let drain_field_na = ibatf*1e9
+echo "field_vc_peak_v = $&vcmax"
+echo "field_vc_swing_pct = $&vc_swing_pct"
+if abs(vc_swing_pct - 100) > 1
+  echo "standby: VC's swing is $&vc_swing_pct % of its steady swing"
+else
+  echo "drain_field_na = $&drain_field_na"
+end
+alter @vsrc[sin] = [ 0 0 $&fsrc_c ]
 
 * ---------------------------------------------------------------- VDDL absent
 * The co-simulated sequencer has no supply and keeps its state when VDDL

@@ -151,6 +151,18 @@ the fix now in the design or the benches.
    receiver at ff_hot and ss_cold (note 4.25), so it was not taken. The
    decisive crossing now takes 470 ns at tt against 419 ns.
 
+1.18 Power-down drain with the field on
+   In power-down MNPDD holds D on VC and MPPDE holds E at VBAT (note
+   1.10), and D is MNGAIN's gate. On each positive half of the tank swing
+   MNGAIN therefore conducted in subthreshold from VBAT through MPPDE.
+   The standby bench ran with the tank at rest, where this path never
+   conducts. With the field at 2.8 uW ringing VC to 0.447 V peak, the
+   power-down drain was 16.0 nA at ff_hot against 5.03 nA at rest
+   (standby before the fix). MNPDG now opens MNGAIN's source in
+   power-down, and standby also measures the drain with the field on (row
+   standby_field), 5.09 nA at ff_hot. At tt, zcd_delay's delays move by
+   under 1 ns and its trip points by under 0.1 mV.
+
 2. StrongARM, lift detector and switches
 ----------------------------------------
 

@@ -358,3 +358,9 @@ that it is still open.
      - Open (design notes 4.25).
      - ``cycle`` runs with the deck's method changed, outside CI; open item
        cycle_integration
+   * - 33
+     - In power-down with the field on, MNGAIN, whose gate D follows VC,
+       draws 16 nA from VBAT at ff_hot.
+     - fails the power-down drain
+     - MNPDG opens MNGAIN's source in power-down (design notes 1.18).
+     - ``standby`` at ff_hot (row standby_field)

@@ -73,7 +73,8 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | V_err, mean and 3 sigma | within 50 mV | +5.9 to +106 mV (ss_cold +54 to +101) | ff_hot | +13 to +97 mV | open |
 | charge returned, mean plus 3 sigma | at most 5 % | 21,828 % (ss_cold 10.2 %) | ff_hot | 9.1 % | open |
 | wake-up | at most 200 us | 27.5 us | ss_cold | 27.0 us | met |
-| power-down drain | at most 10 nA | 5.03 nA | ff_hot | row at ff_hot only | met |
+| power-down drain, tank at rest | at most 10 nA | 5.06 nA | ff_hot | row at ff_hot only | met |
+| power-down drain, field at 2.8 uW (own row) | at most 10 nA | 5.09 nA | ff_hot | row at ff_hot only | met |
 | quiescent power, both rails | at most 300 nW | 253 nW | tt | 253 nW | met |
 | junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 563 mV | ss_cold | 432 mV | open |
 | bias start-up | at most 200 us | 71.2 us | ss_cold | 62.5 us | met |
@@ -86,6 +87,10 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | ZCD count over event residues (own row) | 0 edges | 0 | every corner | 0 | met |
 | lift detector stack nodes (own row) | at most 200 mV | 105 mV | ff_hot | 47 mV | met |
 | SW2 command after an event's end (own row) | at most 0.5 V | 0.020 V | ff_hot | 0.015 V | met |
+
+The power-down drain is held with the tank at rest and with the field at
+2.8 uW ringing VC to about 0.45 V peak, because the host can power the
+receiver down while the transmitter is still on.
 
 The stretch row at 1.0 uW, N_RESO 10 gives -221 pJ at tt, and the model's
 stretch row is not run. The typical run's quiescent power divides as
