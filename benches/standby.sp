@@ -92,7 +92,7 @@ else
 end
 alter @vsrc[sin] = [ 0 0 $&fsrc_c ]
 
-* ---------------------------------------------------------------- VDDL absent
+* ---------------------------------------------------------------- VDDL absent as VBAT rises
 * The co-simulated sequencer has no supply and keeps its state when VDDL
 * falls. Its outputs come from kit buffers on VDDL, so with the rail at 0 V
 * they sit low whatever that state is, as those of an unpowered gate netlist

@@ -62,16 +62,12 @@ is not built yet and stands in ``signoff/pending``.
        watchdog_us); the runs with CLK at 10 MHz and with CLK stopped are
        *to come*
    * - 5
-     - VBAT rises while VDDL is absent, or VDDL collapses during delivery.
-       The shifters hold a stale state and PD cannot act.
+     - VBAT rises without VDDL, or VDDL collapses with PD low.
      - drains the battery
-     - Every up-shifter output rises when VDDL is absent. PD_BAT high then
-       opens SW2, closes SW1 and stops the bias.
-     - ``standby`` (drain_novddl_na and the switch states printed beside
-       drain_na, held by the own row standby_novddl); ``level_shift``
-       (up_novddl_na). The switches are safe, but the StrongARM clock
-       shifter has no default state and the drain is 137 uA at ff_hot,
-       which is open and listed.
+     - With VBAT rising alone, the up-shifter outputs rise and PD_BAT stops
+       the core. A collapse with PD low leaves PD_BAT low and fails,
+       unfixed.
+     - ``standby`` (row standby_novddl)
    * - 6
      - An 8 mV offset at 3 sigma needs StrongARM inputs whose channel charge
        costs about 12 pJ an event.
@@ -151,8 +147,8 @@ against the design as built.
        open SW1 at a random phase, which forward-biases SW1's body diode.
      - fails junction
      - The sequencer is also reset by pd_ack, PD_BAT shifted back to VDDL.
-       PD_BAT stays high until the up-shifter sees VDDL, so the flip-flops
-       are held in reset while VDDL ramps.
+       Where VBAT rose without VDDL, PD_BAT stays high until the up-shifter
+       sees VDDL, so the flip-flops are held in reset while VDDL ramps.
      - ``vddl_return`` (VDDL ramped with PD low and the field on), held by
        the own rows vddl_return_junction and vddl_return_safe
    * - A2

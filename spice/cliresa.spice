@@ -6,8 +6,8 @@
 + ZBIAS0 ZBIAS1 READY CHG
 
 * ---------------------------------------------------------------- logic to VBAT
-* with VDDL absent every up-shifter output rises, and PD_BAT high then holds
-* the switches safe whatever the other shifted lines say
+* with VDDL absent as VBAT rises every up-shifter output rises, and PD_BAT
+* high then holds the switches safe whatever the other shifted lines say
 xup_pd     VBAT VDDL VSS PD     PD_BAT    cliresa_level_up
 xup_open   VBAT VDDL VSS open   OPEN_BAT  cliresa_level_up
 xup_stop   VBAT VDDL VSS stop   STOP_BAT  cliresa_level_up

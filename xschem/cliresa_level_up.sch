@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cliresa_level_up.sch : VDDL to VBAT shifter, safe high without VDDL} -400 -600 0 0 0.4 0.4 {}
+T {cliresa_level_up.sch : VDDL to VBAT shifter, high when VBAT rises first} -400 -600 0 0 0.4 0.4 {}
 T {input inverter on VDDL} -260 -200 0 0 0.3 0.3 {}
 T {latch} 0 -200 0 0 0.3 0.3 {}
 T {VDDL sense} 400 -200 0 0 0.3 0.3 {}
