@@ -161,7 +161,13 @@ the fix now in the design or the benches.
    (standby before the fix). MNPDG now opens MNGAIN's source in
    power-down, and standby also measures the drain with the field on (row
    standby_field), 5.09 nA at ff_hot. At tt, zcd_delay's delays move by
-   under 1 ns and its trip points by under 0.1 mV.
+   under 1 ns and its trip points by under 0.1 mV. In the CI run that
+   followed, four of the ten cycle runs at N_RESO 10 and 15 had one event
+   a crossing short, from a ZC pulse of 0.3 to 0.5 us in which the output
+   latch changed state within one time point with neither F nor E driving
+   it. The previous design counted exactly in three of those four settings,
+   and the two at N_RESO 15 count exactly with xmu 0.49, so this is left to
+   the integration choice of note 4.25.
 
 2. StrongARM, lift detector and switches
 ----------------------------------------

@@ -67,21 +67,21 @@ whose logic energy is the gate netlist's, replayed on transistors.
 | Row | Limit | Worst figure | Corner | tt figure | Status |
 |---|---|---|---|---|---|
 | function_typical (good events) | at least 3 | 3 | tt | 3 | met |
-| function, every corner | at least 3 | 1 (ss_cold 3) | ff_hot | 3 | open |
-| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 9.9 % | tt | 9.9 % | open |
-| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -517 pJ (ss_cold +109) | ff_hot | -37.9 pJ | open |
-| V_err, mean and 3 sigma | within 50 mV | +5.9 to +106 mV (ss_cold +54 to +101) | ff_hot | +13 to +97 mV | open |
-| charge returned, mean plus 3 sigma | at most 5 % | 21,828 % (ss_cold 10.2 %) | ff_hot | 9.1 % | open |
+| function, every corner | at least 3 | 0 (ss_cold 3) | ff_hot | 3 | open |
+| efficiency, 2.8 uW, N_RESO 4 | at least 25 % | 11.0 % | tt | 11.0 % | open |
+| net battery energy, 1.5 uW, N_RESO 10, 10 events | above 0 pJ | -455 pJ (ss_cold +99.6) | ff_hot | -22.6 pJ | open |
+| V_err, mean and 3 sigma | within 50 mV | +35 to +108 mV (ff_hot +14 to +89) | ss_cold | +18 to +94 mV | open |
+| charge returned, mean plus 3 sigma | at most 5 % | 115 % (ss_cold 17.7 %) | ff_hot | 9.9 % | open |
 | wake-up | at most 200 us | 27.5 us | ss_cold | 27.0 us | met |
 | power-down drain, tank at rest | at most 10 nA | 5.06 nA | ff_hot | row at ff_hot only | met |
 | power-down drain, field at 2.8 uW (own row) | at most 10 nA | 5.09 nA | ff_hot | row at ff_hot only | met |
-| quiescent power, both rails | at most 300 nW | 253 nW | tt | 253 nW | met |
-| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 563 mV | ss_cold | 432 mV | open |
+| quiescent power, both rails | at most 300 nW | 260 nW | tt | 260 nW | met |
+| junction forward voltage, N_RESO 1 and 15 | at most 200 mV | 648 mV | ss_cold | 499 mV | open |
 | bias start-up | at most 200 us | 71.2 us | ss_cold | 62.5 us | met |
 | bias loop gain | at most -6 dB | -8.14 dB | ss_cold | -8.25 dB | met |
 | model agreement | at most 10 % | model not built | | | open |
 | sequencer bench, reset, route, slack | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | | open |
-| drain with VDDL absent as VBAT rises (own row) | at most 10 nA | 5.19 nA | ff_hot | row at ff_hot only | met |
+| drain with VDDL absent as VBAT rises (own row) | at most 10 nA | 5.08 nA | ff_hot | row at ff_hot only | met |
 | VDDL return, junction (own row), both forced states | at most 200 mV | 179 mV | ss_cold | 165 mV | met |
 | VDDL return, SW1 openings before READY (own row) | 0 | 0 | every corner | 0 | met |
 | ZCD count over event residues (own row) | 0 edges | 0 | every corner | 0 | met |
@@ -96,21 +96,26 @@ When VDDL is removed while PD is low, the up-shifters keep their last
 state, PD_BAT stays low and the core keeps drawing from VBAT. This case
 fails the own row.
 
-The stretch row at 1.0 uW, N_RESO 10 gives -221 pJ at tt, and the model's
+The stretch row at 1.0 uW, N_RESO 10 gives -197 pJ at tt, and the model's
 stretch row is not run. The typical run's quiescent power divides as
 follows (trapezoidal time average of each block's draw over the resonance
-windows, and the replayed logic's mean): ZCD about 180 nW (its boost
+windows, and the replayed logic's mean): ZCD about 195 nW (its boost
 included), bias 30 nW, logic 20 nW, lift detector 6 nW, up-shifters 4 nW,
-down-shifters 3 nW, every other block under 1 nW.
+down-shifters 2 nW, every other block under 1 nW.
 
-Every event is counted exactly at tt and ss_cold, with every mismatch
-sample, and at nreso 15 as well as 4. At ff_hot the first event can time
-out before SW2 closes, because the lift reference is still about 120 mV
-low after power-down release, and the ZCD's drain between events takes
-most of what an event delivers, so one event of three is good. The
-rebuilt ZCD draws more than the one before it (37 against 26 nA at tt),
-which costs efficiency. Most junction figures come from the ZCD's E and F
-nodes and from trapezoidal ringing after a latch trips within one time
+At N_RESO 4 every event is counted exactly at every corner, with every
+mismatch sample. In four of the ten runs at N_RESO 10 and 15 one event saw
+one crossing fewer than N_RESO, because ZC gave an extra pulse of 0.3 to 0.5
+us. Read point by point, the ZCD's output latch changed state within one
+time point with neither F nor E driving it. The two such runs at N_RESO 15
+count exactly when repeated with xmu 0.49 (design notes 4.25). At ff_hot
+each event delivers 5 to 10 pC and the drain between events, mostly the
+ZCD's, takes about as much, so no event of three is good. In that CI run the
+StrongARM's output latch also flipped within one time point before the last
+event and drew 18 uA for 9 us, which the same run with xmu 0.49 does not
+show. The rebuilt ZCD draws more than the one before it (37 against 26 nA at
+tt), which costs efficiency. Most junction figures come from the ZCD's E and
+F nodes and from trapezoidal ringing after a latch trips within one time
 point (design notes 4.25). Open rows and parts stand in `signoff/pending`
 with their figures. The design review of the plan and its cover are in
 `doc/design_review.rst`, and the failures met while building are in
@@ -156,23 +161,23 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 103 s in CI; 96 s alone: transient 65 s, replay 31 s |
-| `cycle` at 1.0 and 1.5 uW, N_RESO 10, ten events | 217 to 419 s |
-| `vddl_return`, one forced state at one corner | about 7 to 8 min |
-| `zcd_count`, nine residue cases at one corner | about 70 s |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 19.6 min on 8 cores, 137 CPU-minutes |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 102 s in CI; 103 s alone: transient 72 s, replay 31 s |
+| `cycle` at 1.0 and 1.5 uW, N_RESO 10, ten events | 283 to 384 s |
+| `vddl_return`, one forced state at one corner | about 6 to 8 min |
+| `zcd_count`, nine residue cases at one corner | 49 to 65 s |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 21.6 min on 8 cores, 153 CPU-minutes |
 
-The waveforms of the tt run (VC, VSW, ZC, CHG, BOOST and the ZCD's E and
-Q) show four events 80 us apart, each opening SW1 on a rising crossing,
-VSW lifted to VBAT and CHG high for about 0.3 us, with BOOST raised on the
-falling zc before each decisive crossing and dropped on the first falling
-zc after it. ZC follows each crossing 2 to 3 us late at base current and
-still gives one short pulse during wake-up, at about 16 us (design notes
-1.14). The tt cycle run misses its budget of 90 s on one thread. It covers
-330 us of receiver time in about 2,600 time points, and the replay of one
-event takes about 31 s.
-The whole CI is within its aim of 30 minutes on 8 cores and within the
-240 CPU-minutes that a 2-core machine has.
+The waveforms of the tt run (VC, VSW, ZC, CHG, BOOST and the ZCD's E and Q)
+show four events 80 us apart, each opening SW1 on a rising crossing, VSW
+lifted to VBAT and CHG high for about 0.3 us, with BOOST raised on the
+falling zc before each decisive crossing and dropped on the first falling zc
+after it. ZC follows each crossing 2.5 to 4.5 us late at base current, as
+read at the run's time points of up to 0.5 us, and still gives one short
+pulse during wake-up, at about 16 us (design notes 1.14). The tt cycle run
+misses its budget of 90 s on one thread. It covers 330 us of receiver time
+in about 2,500 time points, and the replay of one event takes about 31 s.
+The whole CI is within its aim of 30 minutes on 8 cores and within the 240
+CPU-minutes that a 2-core machine has.
 
 ## 4. Repository
 
