@@ -18,7 +18,8 @@ all: netlists seq junctions metered states
 
 netlists: $(NETLISTS)
 
-junctions: $(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv
+junctions: $(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv \
+           $(BUILD)/bench/zcd_junctions.inc
 
 metered: $(BUILD)/bench/cliresa_metered.spice $(BUILD)/bench/diodes.ngs
 
@@ -49,6 +50,11 @@ $(BUILD)/bench/junctions.inc $(BUILD)/bench/junctions.tsv &: spice/cliresa.spice
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/junctions.py --output $(BUILD)/bench/junctions.inc \
 	  --table $(BUILD)/bench/junctions.tsv spice/cliresa.spice $(NETLISTS)
+
+$(BUILD)/bench/zcd_junctions.inc: benches/zcd_delay.sp $(BUILD)/xschem/cliresa_zcd.spice scripts/junctions.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/junctions.py --deck benches/zcd_delay.sp --instance xzcd \
+	  --monitor $@ $(BUILD)/xschem/cliresa_zcd.spice
 
 $(BUILD)/bench/diodes.ngs: spice/cliresa.spice $(NETLISTS) scripts/kit_diodes.py scripts/junctions.py
 	@mkdir -p $(dir $@)

@@ -48,17 +48,7 @@ cload    zc     0    10f
 * ---------------------------------------------------------------- junction monitor
 * largest forward voltage of any junction of the detector: n+ nodes on the
 * substrate, p+ nodes against VBAT, and n+ nodes in the p-well on VC
-bfj0      fj0     0 v = {max(max(max(max(max(-v(xzcd.dbs), -v(xzcd.dla)), -v(xzcd.e)), -v(xzcd.es)), -v(xzcd.f)), -v(xzcd.lenn))}
-bfj1      fj1     0 v = {max(max(max(max(max(-v(xzcd.n), -v(xzcd.nb)), -v(xzcd.pdb)), -v(xzcd.pdd)), -v(xzcd.pdn)), -v(xzcd.pds))}
-bfj2      fj2     0 v = {max(max(max(max(max(-v(xzcd.psn), -v(xzcd.q)), -v(xzcd.qn)), -v(xzcd.renn)), -v(xzcd.rens)), -v(xzcd.vg))}
-bfj3      fj3     0 v = {max(max(max(max(max(-v(xzcd.zb0n), -v(xzcd.zb1n)), -v(zc)), v(xzcd.d)-v(vzcd)), v(xzcd.das)-v(vzcd)), v(xzcd.dla)-v(vzcd))}
-bfj4      fj4     0 v = {max(max(max(max(max(v(xzcd.e)-v(vzcd), v(xzcd.f)-v(vzcd)), v(xzcd.fb)-v(vzcd)), v(xzcd.fs)-v(vzcd)), v(xzcd.hm)-v(vzcd)), v(xzcd.hs)-v(vzcd))}
-bfj5      fj5     0 v = {max(max(max(max(max(v(ibias)-v(vzcd), v(xzcd.lb)-v(vzcd)), v(xzcd.lenn)-v(vzcd)), v(xzcd.lz0)-v(vzcd)), v(xzcd.lz1)-v(vzcd)), v(xzcd.n)-v(vzcd))}
-bfj6      fj6     0 v = {max(max(max(max(max(v(xzcd.nb)-v(vzcd), v(xzcd.pdb)-v(vzcd)), v(xzcd.pdd)-v(vzcd)), v(xzcd.pdp)-v(vzcd)), v(xzcd.pds)-v(vzcd)), v(xzcd.psp)-v(vzcd))}
-bfj7      fj7     0 v = {max(max(max(max(max(v(xzcd.q)-v(vzcd), v(xzcd.qn)-v(vzcd)), v(xzcd.qns)-v(vzcd)), v(xzcd.qs)-v(vzcd)), v(xzcd.rb)-v(vzcd)), v(xzcd.renn)-v(vzcd))}
-bfj8      fj8     0 v = {max(max(max(max(max(v(xzcd.rz0)-v(vzcd), v(xzcd.rz1)-v(vzcd)), v(xzcd.vg)-v(vzcd)), v(xzcd.zb0n)-v(vzcd)), v(xzcd.zb1n)-v(vzcd)), v(zc)-v(vzcd))}
-bfj9      fj9     0 v = {max(v(vc)-v(xzcd.d), v(vc)-v(xzcd.dc))}
-bvfwd     vfwd    0 v = {max(max(max(max(max(max(max(max(max(v(fj0), v(fj1)), v(fj2)), v(fj3)), v(fj4)), v(fj5)), v(fj6)), v(fj7)), v(fj8)), v(fj9))}
+.include $ROOT/build/bench/zcd_junctions.inc
 
 .options method=gear
 .csparam vdd_c = {vdd}

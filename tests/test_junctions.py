@@ -2,6 +2,7 @@
 # test_junctions.py : junction listing, saved nodes and junction table
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -90,3 +91,68 @@ def test_port_count_mismatch_fails(tmp_path):
     with pytest.raises(SystemExit):
         junctions.main(["--output", str(tmp_path / "x"), "--table", str(tmp_path / "t"),
                         str(broken)])
+
+
+# ---------------------------------------------------------------- block bench monitor
+
+BENCH = ROOT / "tests" / "cases" / "junction_bench.sp"
+TERM = re.compile(r"-?v\([^)]*\)(?:-v\([^)]*\))?")
+
+
+def monitor(tmp_path, *extra):
+    path = tmp_path / "monitor.inc"
+    junctions.main(["--deck", str(BENCH), "--instance", "xcell", "--monitor", str(path),
+                    *extra, str(CASE)])
+    return path.read_text().splitlines()
+
+
+def test_monitor_names_bench_nets(tmp_path):
+    text = "\n".join(monitor(tmp_path))
+    # ground side drops out, anode first, internal nodes under the instance
+    assert "-v(xcell.mid)" in text
+    assert "v(xcell.mid)-v(vcell)" in text
+    assert "v(tank)-v(xcell.x1.n1)" in text
+    assert "v(xcell.x1.n1)-v(tank)" not in text
+    assert "v(vbat)" not in text and "v(vc)" not in text
+
+
+def test_monitor_takes_every_pair_once(tmp_path):
+    lines = monitor(tmp_path)
+    sources = [line for line in lines if line.startswith("bfj")]
+    terms = [term for line in sources
+             for term in TERM.findall(line.split("v = {", 1)[1])]
+    cells = junctions.read_subckts([CASE])
+    mapping = {"vbat": "vcell", "vss": "0", "in": "drive", "out": "sense", "vc": "tank"}
+    expected = {junctions.forward(a, k)
+                for a, k, _ in junctions.junctions(cells, "cliresa", "xcell", mapping, "0")
+                if a != k}
+    assert sorted(terms) == sorted(expected)
+    assert all(line.count(", ") <= junctions.MONITOR_GROUP - 1 for line in sources)
+    assert lines[-1] == ("bvfwd     vfwd    0 v = {"
+                         + junctions.nested_max([f"v(fj{i})" for i in range(len(sources))]) + "}")
+
+
+def test_forward_and_max_known_answers():
+    assert junctions.forward("0", "a") == "-v(a)"
+    assert junctions.forward("a", "0") == "v(a)"
+    assert junctions.forward("b", "a") == "v(b)-v(a)"
+    assert junctions.nested_max(["p", "q", "r"]) == "max(max(p, q), r)"
+
+
+def test_monitor_instance_missing_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        monitor(tmp_path, "--instance", "xabsent")
+
+
+def test_monitor_net_count_mismatch_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(BENCH.read_text().replace("xcell   vcell 0 drive sense tank cliresa",
+                                              "xcell   vcell 0 drive sense cliresa"))
+    with pytest.raises(SystemExit):
+        junctions.main(["--deck", str(deck), "--instance", "xcell",
+                        "--monitor", str(tmp_path / "m"), str(CASE)])
+
+
+def test_some_output_is_required(tmp_path):
+    with pytest.raises(SystemExit):
+        junctions.main([str(CASE)])
