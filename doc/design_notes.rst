@@ -580,3 +580,14 @@ the fix now in the design or the benches.
    which fails any row that needs it as unmeasured, and the run's other
    figures still count. That run's worst junction is 220 mV, at power-down
    release.
+
+4.27 Power-down drain read before the tank settled
+   The first field case of standby rang the tank up at four times the
+   calibrated amplitude for one source cycle, as vddl_return does, and
+   averaged the drain from 180 us. The tank reached only 80 % of its swing
+   at the end of the boost and settles with a time constant of about
+   90 us, so the window saw 98 % of the swing and read 14.5 nA against
+   16.0 nA at the steady swing (ff_hot, before the fix of note 1.18). The
+   boost is now five times the amplitude, the drain is averaged over five
+   cycles from 300 us, and it is printed only where VC's swing is within
+   1 % of the steady swing of the AC run.
