@@ -161,11 +161,11 @@ also alone on the idle machine.
 
 | Run | Time |
 |---|---|
-| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 102 s in CI; 103 s alone: transient 72 s, replay 31 s |
-| `cycle` at 1.0 and 1.5 uW, N_RESO 10, ten events | 283 to 384 s |
-| `vddl_return`, one forced state at one corner | about 6 to 8 min |
-| `zcd_count`, nine residue cases at one corner | 49 to 65 s |
-| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 21.6 min on 8 cores, 153 CPU-minutes |
+| `cycle` at tt, 2.8 uW, N_RESO 4, three events | 99 s in CI; 103 s alone: transient 72 s, replay 31 s |
+| `cycle` at 1.0 and 1.5 uW, N_RESO 10, ten events | 259 to 400 s |
+| `vddl_return`, one forced state at one corner | about 7 to 8 min |
+| `zcd_count`, nine residue cases at one corner | 49 to 68 s |
+| `make setup test` (build, unit tests, smoke tests, `signoff run`), ending SIGNOFF OPEN | 22.2 min on 8 cores, 152 CPU-minutes |
 
 The waveforms of the tt run (VC, VSW, ZC, CHG, BOOST and the ZCD's E and Q)
 show four events 80 us apart, each opening SW1 on a rising crossing, VSW
